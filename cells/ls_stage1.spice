@@ -1,0 +1,50 @@
+* Lagoon-Stagger input cascode
+.subckt ls_stage1 bp bn ep en cp cn vcb ibias gndb vcc vss
+
+* CE pair
+* Nx 10: Y11 sets the input match, 0.5 mA/Nx at 5 mA (hbt tables, tt, VCE 0.45 V)
+xcep midp bp ep vss npn13G2 Nx=10
+xcen midn bn en vss npn13G2 Nx=10
+
+* CB pair
+* Nx 8 at 5 mA, 0.63 mA/Nx (hbt tables, tt, VCE 1.2 V)
+xcbp cp cbbp midp vss npn13G2 Nx=8
+xcbn cn cbbn midn vss npn13G2 Nx=8
+
+* CB base feed and bypass
+* The bypass is split into small plates so each resonates well above the band. The 3 ohm
+* in series with the plates damps the return inductance of gndb, which otherwise turns the
+* common-mode output resistance negative near 50 GHz.
+xrcbp vcb cbbp vss rsil w=2u l=6u
+xrcbn vcb cbbn vss rsil w=2u l=6u
+xrdampp cbbp cbbpd vss rsil w=10u l=3.1u
+xrdampn cbbn cbbnd vss rsil w=10u l=3.1u
+xbypp1 cbbpd gndb cap_cmim w=13u l=13u
+xbypp2 cbbpd gndb cap_cmim w=13u l=13u
+xbypp3 cbbpd gndb cap_cmim w=13u l=13u
+xbypp4 cbbpd gndb cap_cmim w=13u l=13u
+xbypn1 cbbnd gndb cap_cmim w=13u l=13u
+xbypn2 cbbnd gndb cap_cmim w=13u l=13u
+xbypn3 cbbnd gndb cap_cmim w=13u l=13u
+xbypn4 cbbnd gndb cap_cmim w=13u l=13u
+
+* base bias mirror, 1:10
+* The helper takes the CE base currents off ibias, and the reference base resistor
+* is 10 times each CE feed resistor, so the feed drops match and beta falls out.
+xqref ibias refb refe vss npn13G2 Nx=1
+xqhelp vcc ibias bias vss npn13G2 Nx=1
+xrbleed bias vss vss rsil w=0.5u l=145u b=9
+xrrefb bias refb vss rsil w=0.5u l=43.0u b=9
+* Rrefe is 10 times the emitter-path resistance of one CE side (Le plus twice the series R of Lt), plus
+* about 12 ohm that offsets the extra self-heating of xqref, which sits near 1.7 V.
+xrrefe refe vss vss rsil w=2u l=23.92u
+xrfeedp bias bp vss rsil w=0.5u l=42.5u
+xrfeedn bias bn vss rsil w=0.5u l=42.5u
+* Dominant pole of the helper loop
+xccomp ibias vss cap_cmim w=26u l=26u
+
+* wire loads
+xwmidp midp vss cparasitic c=2f
+xwmidn midn vss cparasitic c=2f
+xwbias bias vss cparasitic c=5f
+.ends ls_stage1

@@ -1,0 +1,60 @@
+* Lagoon-Stagger output cascode
+.subckt ls_stage3 bp bn em cp cn vcb ibias gndb vcc vss
+
+* CE pair, two instances a side
+* 2 x Nx 7 at 14 mA, 1 mA/Nx like the mirror input (hbt tables, tt, VCE 0.45 V).
+* Split for heat and mismatch.
+xcep1 midp bp em vss npn13G2 Nx=7
+xcep2 midp bp em vss npn13G2 Nx=7
+xcen1 midn bn em vss npn13G2 Nx=7
+xcen2 midn bn em vss npn13G2 Nx=7
+
+* CB pair, two instances a side
+* 2 x Nx 8 at 14 mA, 0.875 mA/Nx (hbt tables, tt, VCE 1.2 V)
+xcbp1 cp cbbp midp vss npn13G2 Nx=8
+xcbp2 cp cbbp midp vss npn13G2 Nx=8
+xcbn1 cn cbbn midn vss npn13G2 Nx=8
+xcbn2 cn cbbn midn vss npn13G2 Nx=8
+
+* CB base feed and bypass
+* The bypass is split into small plates so each resonates well above the band. The 3 ohm
+* in series with the plates damps the return inductance of gndb, which otherwise turns the
+* common-mode output resistance negative near 50 GHz.
+xrcbp vcb cbbp vss rsil w=2u l=4u
+xrcbn vcb cbbn vss rsil w=2u l=4u
+xrdampp cbbp cbbpd vss rsil w=10u l=3.1u
+xrdampn cbbn cbbnd vss rsil w=10u l=3.1u
+xbypp1 cbbpd gndb cap_cmim w=13u l=13u
+xbypp2 cbbpd gndb cap_cmim w=13u l=13u
+xbypp3 cbbpd gndb cap_cmim w=13u l=13u
+xbypp4 cbbpd gndb cap_cmim w=13u l=13u
+xbypp5 cbbpd gndb cap_cmim w=13u l=13u
+xbypp6 cbbpd gndb cap_cmim w=13u l=13u
+xbypn1 cbbnd gndb cap_cmim w=13u l=13u
+xbypn2 cbbnd gndb cap_cmim w=13u l=13u
+xbypn3 cbbnd gndb cap_cmim w=13u l=13u
+xbypn4 cbbnd gndb cap_cmim w=13u l=13u
+xbypn5 cbbnd gndb cap_cmim w=13u l=13u
+xbypn6 cbbnd gndb cap_cmim w=13u l=13u
+
+* base bias mirror, 1:14
+* The helper takes the CE base currents off ibias, and the reference base resistor
+* is 14 times each CE feed resistor, so the feed drops match and beta falls out.
+xqref ibias refb refe vss npn13G2 Nx=1
+xqhelp vcc ibias bias vss npn13G2 Nx=1
+xrbleed bias vss vss rsil w=0.5u l=145u b=9
+xrrefb bias refb vss rsil w=0.5u l=55.88u b=0
+* Rrefe is 14 times the emitter-path resistance of one CE side (twice the series R of Lt), plus
+* about 12 ohm that offsets the extra self-heating of xqref, which sits near 1.7 V.
+xrrefe refe vss vss rsil w=2u l=16.71u
+* The feed resistors also load the interstage and set its Q.
+xrfeedp bias bp vss rsil w=0.5u l=2.84u
+xrfeedn bias bn vss rsil w=0.5u l=2.84u
+* Dominant pole of the helper loop
+xccomp ibias vss cap_cmim w=26u l=26u
+
+* wire loads
+xwmidp midp vss cparasitic c=3f
+xwmidn midn vss cparasitic c=3f
+xwbias bias vss cparasitic c=5f
+.ends ls_stage3

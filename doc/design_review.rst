@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working
+concrete cases by hand at the worst corner. A second reading of the revised plan added cases R1 to R3.
+Each row below is a case that held for the plan, with the fix that went into the plan or the circuit and
+the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A follower's base cannot rise above vcc, so at ss_cold (2.4 V, -40 C) the CB base can reach only
+       about 1.43 V. The first plan put the CB bases at 1.85 V to 2.1 V over DC tails, which saturates
+       the CE devices even at tt.
+     - Blocks every gain row
+     - The stack is built up from 2.4 V at ss_cold. There are no DC tails, and each CB base sits one VBE
+       plus a temperature-flat 0.45 V offset above the CE emitter.
+     - func prints each stage's current and the CE and CB collector-emitter voltages at every corner;
+       gain_band and function at ss_cold.
+   * - 2
+     - A reference made with rsil gives a current that is flat from 27 C to 125 C, because rsil rises
+       31 % while the PTAT voltage rises 33 %. gm then falls as 1/T and 6 to 8 dB of gain is lost at
+       ss_hot.
+     - Blocks gain_band at ss_hot
+     - The temperature-setting resistors of ls_ref are rppd, and the bias currents rise about 1.3 times
+       from 27 C to 125 C.
+     - startup prints the reference current; gain_band at ss_hot and ff_cold; rollett_k at ff_cold.
+   * - 3
+     - Stage 1 at 4 mA and peak-fT density shows 22 fF to 32 fF at its base, and a series resonance can
+       then reach only about -4 dB of S11 across a 50 % band. The real part also left out rb and re.
+     - Blocks input_match
+     - Stage 1 is sized from Y11 at 32 GHz with a large emitter at low density, and the input uses a
+       two-element L-match with Le chosen with rb and re included.
+     - input_match at every corner; doc/hbt_tables.md lists Y11 at 32 GHz.
+   * - 4
+     - Stage 1's current gain falls 4.4 dB across the band, which a stagger target of three flat
+       transimpedances ignores, so the chain shows 5 dB to 6 dB of ripple at tt.
+     - Blocks flatness
+     - The stagger target is set on the whole chain, with the peaks tilted up toward 40 GHz.
+     - flatness at every corner.
+   * - 5
+     - The inductors' series resistance carries DC, which costs 0.1 V to 0.46 V in the stack.
+     - Costs op1db margin
+     - Every inductor drop is counted in the stack, and a cap_cmim pad at each CB collector keeps the
+       interstage inductors small.
+     - func's DC stack at every corner; op1db.
+   * - 6
+     - beta runs from about 200 (ss_hot, self-heated) to 2000 (ff_cold), so a plain rsil base feed moves
+       the stage-3 current by -13 % to -20 % at ss_hot.
+     - Costs op1db margin
+     - Each stage's mirror has base-current compensation.
+     - func prints each stage's current at every corner.
+   * - 7
+     - A 1 pF bypass plate with its feed resonates near 40 GHz, so the CB base turns inductive above it
+       and the CB output conductance goes negative near 100 GHz.
+     - Costs rollett_k margin
+     - Several small plates at each CB base, and every emitter and bypass return carries a 10 pH to
+       20 pH estimate in ls_amp.spice. sp also prints common-mode K.
+     - rollett_k, rollett_delta and cm_gain at every corner with the return inductances in place.
+   * - 8
+     - Avalanche grows when hot in this model, so the stage-3 pair's reversed base current at 2.8 V is
+       about three times larger at 125 C than at -40 C. A pull-down sized at -40 C leaves the follower
+       nearly cut off.
+     - Costs cb_base margin
+     - Pull-downs are sized at three times the worst reversed current over -40 C to 125 C at 2.8 V,
+       found by a DC sweep.
+     - cb_base at every process corner; make cbsweep, recorded in doc/design_notes.md.
+   * - 9
+     - Two AC runs give only two columns of the 4-port matrix, and filling the rest by symmetry is wrong
+       under mismatch and after extraction.
+     - A row could pass on wrong numbers
+     - sp measures all four ports, and the conversion is tested on a known asymmetric 4-port in both
+       port orders.
+     - tests/test_mixedmode.py; the rollett rows.
+   * - 10
+     - At 2.8 V the CB collector-emitter voltage reaches 2.5 V to 2.8 V at full swing, and self-heating
+       lifts stage 3 about 20 K above 125 C, both outside the VBIC card's fitted range.
+     - Minor
+     - Stated as a limit of the models in the datasheet; stage 3 is split into instances.
+     - Datasheet text.
+   * - R1
+     - The start-up row compares the reference current 2 us after the ramp with the final value of the
+       same run, so a core that never starts (1 nA throughout) or a steady wrong state passes.
+     - A row could pass on a dead circuit
+     - startup also solves the started reference at the same corner and fails the run unless the
+       transient's final current agrees with it within 2 %.
+     - ref_settle at every corner and ramp.
+   * - R2
+     - K is computed about one operating point and proves nothing if the terminated circuit has a
+       growing pole pair, and func reads only three tone gains. A floating 100 ohm load, which leaves
+       the output common mode open, was never simulated.
+     - A row could pass on an oscillating circuit
+     - func kicks both modes after the bias settles and withholds gain_min_db unless the outputs and CB
+       bases decay, with 50 ohm per side and again with a floating 100 ohm load.
+     - function_tt and function.
+   * - R3
+     - A current proportional to the reference (1.3 times from 27 C to 125 C) through rsil (1.31 times)
+       gives an offset that rises 1.7 times, so the CE has only 0.28 V at ss_cold, or the follower base
+       rises above the supply when hot.
+     - Blocks every gain row
+     - ls_ref sends ls_cbbias a separate current icb, a temperature-flat voltage across an rsil
+       resistor, so icb times an rsil resistor in ls_cbbias is flat.
+     - func's DC stack at every corner; cb_base.

@@ -1,0 +1,1 @@
+"""Measurements behind the Lagoon-Stagger testbenches."""
