@@ -24,6 +24,10 @@
 .csparam fbase = {fbase}
 .csparam nperiods = {nperiods}
 
+* Trap, not gear, for this run: at 1 ps steps gear damps a 100 GHz mode like a Q of
+* about 15, which would hide a ringing kick.
+.options method=trap
+
 vsup vcc 0 pwl(0 0 {tsupply} {vdd})
 xamp inp inn outp outn vcc 0 ls_amp
 

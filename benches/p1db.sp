@@ -5,16 +5,19 @@
 .param fin = 32g
 .param hold = 6n
 .param edge = 100p
-.param levels = 22
+.param levels = 11
 .param periods = 32
-.func level(k) = pwl(k, 0,-30, 1,-26, 2,-22, 3,-19, 4,-17, 5,-15, 6,-14, 7,-13, 8,-12, 9,-11, 10,-10,
-+ 11,-9, 12,-8, 13,-7, 14,-6, 15,-5, 16,-4, 17,-3, 18,-2, 19,-1, 20,0, 21,1)
+.func level(k) = pwl(k, 0,-30, 1,-22, 2,-19, 3,-17, 4,-15.5, 5,-14, 6,-12.5, 7,-11, 8,-9.5, 9,-8, 10,-6)
 
 .csparam fin = {fin}
 .csparam hold = {hold}
 .csparam levels = {levels}
 .csparam periods = {periods}
 .csparam tstop = {levels*hold + 0.1n}
+
+* Trap runs this deck about a third faster than gear. The run starts from the
+* operating point, so the cold-ramp stalls that gear avoids do not arise.
+.options method=trap
 
 vsup vcc 0 {vdd}
 xamp inp inn outp outn vcc 0 ls_amp

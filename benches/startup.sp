@@ -7,7 +7,7 @@
 .csparam tramp = {tramp}
 .csparam tsettle = {tsettle}
 .csparam tstop = {tramp + tafter}
-.csparam tstep = {min(tramp/50, 5n)}
+.csparam tstep = {min(tramp/20, 5n)}
 
 * The DC value serves the operating point, the ramp the transient.
 vsup vcc 0 dc {vdd} pwl(0 0 {tramp} {vdd})

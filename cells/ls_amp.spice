@@ -20,6 +20,8 @@ xlt1 t1 vss ls_ind l=250p
 xlgb1 gb1 vss ls_ind l=15p
 
 * interstage 1
+* Series L1 (xls), shunt feed L2 (xlf), DC block C1 (xcs) and series L3 (xlb), as in
+* the four-reactance network. All passives were tuned on the whole chain at the four corners.
 xcpad1p c1p vss cap_cmim w=8.9u l=8.9u
 xls1p c1p f1p ls_ind l=585p
 xlf1p f1p vcc ls_ind l=168p

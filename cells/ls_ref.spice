@@ -15,7 +15,7 @@ xm1 pg pg vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 xm2 nbase pg vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 
 * VBE share
-* About 30 uA of VBE/R is drawn through m1 next to q2. Alone the core rises 1.37x
+* About 20 uA of VBE/R is drawn through m1 next to q2. Alone the core rises 1.37x
 * from 27 to 125 C, and this falling share brings it to 1.30x.
 * Rv is rppd so that only VBE sets the slope of this share.
 xmv pg nx nvbe vss sg13_hv_nmos w=14u l=1u ng=2 as=4p ad=4p ps=30u pd=30u
@@ -45,7 +45,8 @@ xmcb ncb ncb vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412
 xmcbo icb ncb vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 
 * outputs, 0.5, 0.5 and 1.0 mA at tt, 27 C
-* Wide devices keep the overdrive near 0.3 V, so 0.5 V across them holds at ss_hot.
+* Wide devices, so that with only 0.5 V across them (pin at 1.9 V, 2.4 V supply)
+* they lose under 2 % at ss_hot.
 xmo1 ibias1 pg vcc vcc sg13_hv_pmos w=400u l=1u ng=40 as=116p ad=116p ps=824u pd=824u
 xmo2 ibias2 pg vcc vcc sg13_hv_pmos w=400u l=1u ng=40 as=116p ad=116p ps=824u pd=824u
 xmo3 ibias3 pg vcc vcc sg13_hv_pmos w=800u l=1u ng=80 as=232p ad=232p ps=1648u pd=1648u

@@ -29,19 +29,20 @@ xbypn3 cbbnd gndb cap_cmim w=13u l=13u
 xbypn4 cbbnd gndb cap_cmim w=13u l=13u
 
 * base bias mirror, 1:10
-* The helper takes the CE base currents off ibias, and the reference base resistor
-* is 10 times each CE feed resistor, so the feed drops match and beta falls out.
+* xqbuf supplies the CE base currents, so ibias loses only its own base current.
+* The reference base resistor is 10 times each CE feed resistor, so the feed
+* drops match and beta falls out.
 xqref ibias refb refe vss npn13G2 Nx=1
-xqhelp vcc ibias bias vss npn13G2 Nx=1
+xqbuf vcc ibias bias vss npn13G2 Nx=1
 xrbleed bias vss vss rsil w=0.5u l=145u b=9
 xrrefb bias refb vss rsil w=0.5u l=46.50u b=3
 * Rrefe is 10 times the emitter-path resistance of one CE side (twice the series R of Lt), plus
-* about 12 ohm that offsets the extra self-heating of xqref, which sits near 1.7 V.
+* about 12 ohm that offsets the extra self-heating of xqref, whose VCE is near 1.7 V.
 xrrefe refe vss vss rsil w=2u l=20.98u
 * The feed resistors also load the interstage and set its Q.
 xrfeedp bias bp vss rsil w=0.5u l=17.70u
 xrfeedn bias bn vss rsil w=0.5u l=17.70u
-* Dominant pole of the helper loop
+* dominant pole of the xqref-xqbuf loop
 xccomp ibias vss cap_cmim w=26u l=26u
 
 * wire loads

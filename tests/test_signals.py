@@ -59,9 +59,10 @@ def rapp_op1db(psat_dbm, smoothness):
 
 
 @pytest.mark.parametrize("smoothness", [1.0, 2.0, 3.0])
-def test_compression_rapp(smoothness):
+@pytest.mark.parametrize("step", [1.0, 1.5])
+def test_compression_rapp(smoothness, step):
     # the lowest level sits far enough down to be the small-signal gain within 0.001 dB
-    pin = np.concatenate(([-70.0, -60.0, -50.0, -40.0], np.arange(-30.0, 5.0, 1.0)))
+    pin = np.concatenate(([-70.0, -60.0, -50.0, -40.0], np.arange(-30.0, 5.0, step)))
     op1db, ip1db = compression_point(pin, rapp(pin, 20.0, 8.0, smoothness))
     assert op1db == pytest.approx(rapp_op1db(8.0, smoothness), abs=0.05)
     assert ip1db == pytest.approx(op1db - 19.0, abs=0.001)

@@ -1,0 +1,99 @@
+# Design notes
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that went in.
+All figures are from schematic ngspice runs with the SG13G2 models, at the corner named.
+
+## Stages and networks
+
+**Input shunt L grounded the stage-1 bases.** The first L-match put the DC block ahead of the shunt
+inductor, so the inductor shorted the base bias to ground and stage 1 was off (bases at 12 mV, tt).
+The shunt inductor now sits at the pad, then the DC block, then the series inductor into the base.
+
+**Stage currents 15 % to 20 % low at tt.** A 1:12 and 1:14 mirror from an Nx 1 reference into Nx 10 and
+Nx 8 CE devices ran them at another density, and the reference device heated more (about 1.7 V across
+it under the base-current buffer). Correcting all of it with the reference's emitter resistor made the
+ratio move 1.5 times at 125 C, because rsil rises 31 % there and the inductors' series resistance does
+not. The CE area ratio now equals the current ratio (1:10 for stages 1 and 2, 1:14 for stage 3), and the
+reference emitter resistor is N times one CE side's emitter-path resistance plus about 12 ohm for the
+self-heating. The currents still rise 1.45 times from tt to ss_hot instead of 1.3 times, which helps
+compression.
+
+**70 dB of gain with 12 dB of ripple.** The first interstages had too much Q. The stage-2 and stage-3
+base feed resistors (rsil, 260 ohm and 56 ohm a side) now act as the loading resistor of each
+four-reactance network (the rpi2 of the network), and every passive was tuned on the whole chain, source
+to load, at all four corners at once.
+
+**Common-mode output reflection above 1.** With a 15 pH bypass return, |Scc22| reached 1.018 at 55 GHz
+(tt). In common mode both CB bases of a stage return through the same inductance, so each base sees
+twice it, and an inductive CB base gives the CB a negative output resistance. A 3 ohm rsil in series
+with the bypass plates fixed it against ideal bias sources. More than about 4.5 ohm turns the
+differential output resistance negative instead.
+
+**The common-mode problem came back with the real followers.** |Scc22| was 1.013 to 1.029 near 48 GHz,
+because the ideal stand-in had terminated the CB base through the series rsil and the follower does not.
+A larger series rsil or more plates on vcb made it worse. The two output feed inductors now meet at a node
+(v3) that goes to vcc through 60 pH in parallel with 6 ohm of rsil. The differential signal sees a
+virtual ground there, and common mode is damped. |Scc22| then stays at or below 0.997 above 5 GHz at every
+corner with 0 pH, 10 pH and 20 pH returns. It exceeds 1 again at 35 pH (1.09 at ss_hot near 50 GHz), so
+the bypass return must be drawn at 20 pH or less.
+
+**Duplicate instance names in stage 3.** The CB devices and the first bypass plates were both named
+xcbp1 and xcbp2. The plates are now xbypp and xbypn.
+
+## Reference and CB bias
+
+**The core rose 1.37 times from 27 C to 125 C.** A delta-VBE core over rppd alone rises faster than T,
+because the Nx 1 diode's emitter resistance and the base currents add to delta VBE. A VBE share (a VBE
+over rppd, about 13 % of the core current at 27 C) is drawn from the PMOS diode node, which brings the
+law to 1.30 times.
+
+**icb fell 8 % over temperature after the PMOS mirrors were shortened to 1 um.** Its PTAT share came from
+a PMOS ratio whose reference had changed. The share device was widened from 12 um to 24 um, and icb times
+rsil is now flat within 1.4 % over every corner.
+
+**Start-up stalled ngspice at ss_cold.** The first injector (w 1 um, l 2 um) drove the core hard while
+vcc was still at 1.3 V at -40 C, and the run stopped with "timestep too small". A weaker injector
+(w 0.5 um, l 4 um) still starts every corner on a 10 ns ramp.
+
+**Cold HBTs at zero current stalled the supply ramp.** At -40 C, runs with the reference and the CB bias
+stopped with "timestep too small" on self-heating HBTs that were still off. Gear integration with
+reltol=1e-4 runs every case, so the sign-off configuration sets both for every simulation.
+
+**The CE collector-emitter voltage fell 80 mV from ss_cold to ss_hot.** The CB replica ran on a current
+proportional to icb, which falls 1.31 times to 125 C while the CB current rises 1.3 times, and the
+follower replica ran at another density than the follower. The replica's pull-up now comes from an
+rhigh-degenerated copy that rises about 1.26 times to 125 C, and an extra sink through the follower
+replica matches its density to the follower. The spread over corners is now about 25 mV.
+
+**A PMOS pull-up has no room at ss_cold.** Only 80 mV to 100 mV is left above the follower base at
+2.4 V and -40 C, where an hv PMOS gives 40 % to 80 % of its saturated current. The offset resistor's
+current no longer comes through the pull-up. A shunt npn (the CB replica) takes the pull-up's excess and
+a separate sink sets the offset current, so a pull-up in triode moves only the replica's VBE.
+
+**Pull-downs proportional to icb were too weak when hot.** icb falls 1.31 times to 125 C, where the
+reversed base current peaks, so a pull-down following it would have needed 2.1 mA at tt for stage 3. The
+pull-downs are npn sinks over rppd at the offset node, which barely move with temperature (2.44 mA at tt,
+2.22 mA at ss_hot for stage 3).
+
+**The bias chain has no DC operating point from a cold start.** ngspice's gmin stepping fails on the
+reference and CB bias with stand-in loads, and at tt, 2.8 V, 125 C it fails even with node sets. Start-up
+is therefore always shown from a supply ramp with every node discharged. In the whole amplifier the
+operating point converges and the startup bench uses it as the started state it checks against.
+
+## Pull-down sizing
+
+The reversed base current of each stage's CB pair was swept at 2.8 V from -40 C to 125 C, quiescent and
+with a 0.6 V peak swing at 32 GHz on the collectors (`make cbsweep`, sweeps/cb_reverse.sp, hbt bcs, which
+reversed the most: 476 uA against 393 uA typ and 273 uA wcs for the stage-3 pair at 125 C). The worst case
+is hot at full swing in every stage.
+
+| stage pair | quiescent, 125 C (uA) | full swing, 125 C (uA) | pull-down at ss_hot (mA) | ratio |
+|---|---|---|---|---|
+| 1 | 173 | 255 | 0.99 | 3.9 |
+| 2 | 173 | 255 | 1.13 | 4.4 |
+| 3 | 420 | 670 | 2.22 | 3.3 |
+
+The pull-downs were sized on a first run with the earlier stage currents (6 mA, 7 mA and 2 x 7 mA a side,
+296 uA, 335 uA and 670 uA), so they hold at least 3.3 times the worst case. The sweep drives each pair at
+its nominal current. The stage currents at ss_hot run higher than nominal, so the hot reversed currents
+are somewhat optimistic there.
