@@ -22,6 +22,9 @@ xcbn2 cn cbbn midn vss npn13G2 Nx=8
 * common-mode output resistance negative near 50 GHz.
 xrcbp vcb cbbp vss rsil w=2u l=4u
 xrcbn vcb cbbn vss rsil w=2u l=4u
+* The tie makes the joined bases a virtual ground for the differential signal, so only
+* even harmonics reach the bypass and the follower.
+xrtie cbbp cbbn vss rsil w=20u l=1u
 xrdampp cbbp cbbpd vss rsil w=10u l=3.1u
 xrdampn cbbn cbbnd vss rsil w=10u l=3.1u
 xbypp1 cbbpd gndb cap_cmim w=13u l=13u

@@ -41,7 +41,8 @@ def measure(folder_file=run_file):
         raise MeasureError(f"the run ends at {t[-1]:.4g} s, too soon after {settle:.4g} s")
     error = 100 * float(np.max(np.abs(reference[window] - final))) / final
     overshoot = 100 * max(0.0, float(np.max(reference) - final)) / final
-    return {"settle_err_pct": error, "ref_overshoot_pct": overshoot}
+    # sense_p to sense_n carries half the core current through rppd
+    return {"settle_err_pct": error, "ref_overshoot_pct": overshoot, "ref_sense_mv": 1e3 * final}
 
 
 def main():

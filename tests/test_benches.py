@@ -50,6 +50,7 @@ def test_startup_error_of_a_known_decay(tmp_path):
     final = 1 + 0.2 * np.exp(-3e-6 / tau)
     assert figures["settle_err_pct"] == pytest.approx(100 * 0.2 * (np.exp(-4) - np.exp(-6)) / final, rel=0.01)
     assert figures["ref_overshoot_pct"] == pytest.approx(100 * (1.2 - final) / final, rel=0.01)
+    assert figures["ref_sense_mv"] == pytest.approx(1e3 * final, rel=1e-3)
 
 
 def test_startup_refuses_dead_reference(tmp_path):

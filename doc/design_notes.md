@@ -37,6 +37,17 @@ virtual ground there, and common mode is damped. |Scc22| then stays at or below 
 corner with 0 pH, 10 pH and 20 pH returns. It exceeds 1 again at 35 pH (1.09 at ss_hot near 50 GHz), so
 the bypass return must be drawn at 20 pH or less.
 
+**CB bases moved 50 mV to 61 mV at full swing.** With 0 dBm in at 2.8 V and -40 C, the first cut's
+cbbase run read 50.3 mV at tt and 61.4 mV at ff_cold, against 50 mV (signoff run, schematic). Nearly
+all of it was 32 GHz and 96 GHz ripple, in antiphase on the two bases of a pair, driven through each
+side's own bypass. A 0.8 ohm rsil now ties each pair's bases, which makes them a virtual ground for the
+differential signal. That left even harmonics in common mode (stage 3 at ff_cold: 22 mV at 64 GHz and
+26 mV at 128 GHz), which flow through the bypass return, so the excursion was still 65 mV at ff_cold
+with a 15 pH return. Stage 3's bypass return is now estimated at 10 pH, because its twelve plates run
+along both CB pairs with their own return vias, and the layout must hold that figure. The bench then
+reads 33 mV at tt and 45 mV at ff_cold (signoff sim cbbase, schematic). Without the 3 ohm damping
+resistors the excursion rose to 71 mV, so they stay.
+
 **Duplicate instance names in stage 3.** The CB devices and the first bypass plates were both named
 xcbp1 and xcbp2. The plates are now xbypp and xbypn.
 
@@ -97,3 +108,34 @@ The pull-downs were sized on a first run with the earlier stage currents (6 mA, 
 296 uA, 335 uA and 670 uA), so they hold at least 3.3 times the worst case. The sweep drives each pair at
 its nominal current. The stage currents at ss_hot run higher than nominal, so the hot reversed currents
 are somewhat optimistic there.
+
+## DC stack at the corners
+
+func prints the stack after the supply ramp has settled (signoff run of 2026-12-20, schematic). Currents
+are per side, from the collector-feed inductors, and each voltage is the lower side's.
+
+| corner | pdc (mW) | stage 1 (mA) | stage 2 (mA) | stage 3 (mA) | VCE CE1 / CE2 / CE3 (V) | VCE CB1 / CB2 / CB3 (V) |
+|---|---|---|---|---|---|---|
+| tt | 149.6 | 4.96 | 4.95 | 13.87 | 0.500 / 0.511 / 0.477 | 2.01 / 2.04 / 2.02 |
+| ss_hot | 192.5 | 7.16 | 7.19 | 20.53 | 0.453 / 0.464 / 0.409 | 1.82 / 1.86 / 1.83 |
+| ss_cold | 100.1 | 3.52 | 3.52 | 9.82 | 0.505 / 0.511 / 0.486 | 1.83 / 1.85 / 1.84 |
+| ff_cold | 124.2 | 3.53 | 3.56 | 9.74 | 0.540 / 0.551 / 0.526 | 2.20 / 2.21 / 2.20 |
+
+## Targets still missed
+
+These are design targets, tighter than the limits, that the first cut does not reach. Every limit row but
+model_gain is met (see the README).
+
+- Stage 3's CE has 0.41 V at ss_hot, not 0.45 V. Its emitter sits 0.08 V up there, because Lt3 (140 pH,
+  1.9 ohm) carries both sides' 41 mA, while vcb3 assumes 0.04 V. About 40 mV more offset in vcb3 would
+  fix it, and ss_cold has 36 mV to spare.
+- ls_cbbias draws 6.9 mA at tt against 4.5 mA, because the pull-downs that the hot reversed current
+  needs take 4.8 mA.
+- The stage currents rise 1.45 times from tt to ss_hot instead of 1.3 times, because the mirrors' rsil
+  emitter resistors rise with temperature and the inductors' series resistance does not.
+- The chain peaks near 45 GHz to 50 GHz at 34 dB (tt), 8 dB above the band. No row covers it, but it
+  is where any oscillation would start.
+- The noise figure (a stretch row) is 6.6 dB at ff_cold and 11.6 dB at ss_hot, against 8 dB.
+- The networks were tuned numerically on the whole chain at the four corners, not placed from the
+  closed-form poles of the four-reactance interstage. Interstage 1 peaks near 15 GHz, interstage 2 near
+  47 GHz and the output network near 36 GHz at tt, each 1 GHz to 3 GHz lower at ss_hot.
