@@ -91,15 +91,18 @@ the run that now covers it.
      - A row could pass on a dead circuit
      - startup also solves the started reference at the same corner and fails the run unless the
        transient's final current agrees with it within 2 %.
-     - ref_settle at every corner and ramp.
+     - ref_started and ref_settle at every corner and ramp; tests/test_benches.py feeds the measurement
+       a dead reference, a dead operating point and a 3 % disagreement.
    * - R2
      - K is computed about one operating point and proves nothing if the terminated circuit has a
        growing pole pair, and func reads only three tone gains. A floating 100 ohm load, which leaves
        the output common mode open, was never simulated.
      - A row could pass on an oscillating circuit
      - func kicks both modes after the bias settles and withholds gain_min_db unless the outputs and CB
-       bases decay, with 50 ohm per side and again with a floating 100 ohm load.
-     - function_tt and function.
+       bases decay to a tenth within 3.4 ns, with 50 ohm per side and again with a floating 100 ohm
+       load. A common-mode negative output resistance near 50 GHz, found while tuning, was damped at
+       the output feed.
+     - kick_decay, function_tt and function at every corner.
    * - R3
      - A current proportional to the reference (1.3 times from 27 C to 125 C) through rsil (1.31 times)
        gives an offset that rises 1.7 times, so the CE has only 0.28 V at ss_cold, or the follower base
@@ -107,4 +110,5 @@ the run that now covers it.
      - Blocks every gain row
      - ls_ref sends ls_cbbias a separate current icb, a temperature-flat voltage across an rsil
        resistor, so icb times an rsil resistor in ls_cbbias is flat.
-     - func's DC stack at every corner; cb_base.
+     - func's DC stack at every corner; cb_base. icb times rsil stays within 0.405 V to 0.416 V over the
+       corners in a DC run of ls_ref alone.

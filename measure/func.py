@@ -25,10 +25,11 @@ KICKS = ["differential, 50 ohm to ground", "common mode, 50 ohm to ground",
          "differential, floating 100 ohm", "common mode, floating 100 ohm"]
 HARMONICS = (3, 4, 5)
 
-# A kick has died out when the late peak to peak is a tenth of the early one,
-# or below the floor, which keeps a signal that barely moved from failing on noise.
+# A kick has died out when the late peak to peak is a tenth of the early one. Below
+# the floor the early swing counts as the floor, so a signal that barely moved can't
+# fail on noise.
 DECAY_RATIO = 0.1
-DECAY_FLOOR = 50e-6
+DECAY_FLOOR = 0.5e-3
 SUPPLY_DRIFT = 0.01
 
 
@@ -56,26 +57,31 @@ def quiescent(t, waves, start, stop):
 
 
 def kicks(t, waves, plan):
-    """Worst late-to-early ratio of each kick; raises when a response has not died out."""
+    """Largest late-to-early ratio over the kicks; prints it, and raises when a response has not died out."""
     watched = {"output, differential": waves["v(outp)"] - waves["v(outn)"],
                "output, common mode": 0.5 * (waves["v(outp)"] + waves["v(outn)"])}
     watched.update({name: waves[name] for name in BASES})
     slot = plan["tslot"]
     failures = []
+    largest = 0.0
     for index, kick in enumerate(KICKS):
         start = plan["tkick"] + index * slot
         worst, worst_name = 0.0, ""
         for name, wave in watched.items():
             early = peak_to_peak(t, wave, start, start + 1e-9)
             late = peak_to_peak(t, wave, start + slot - 1.6e-9, start + slot - 0.6e-9)
-            if late > DECAY_RATIO * early + DECAY_FLOOR:
+            ratio = late / max(early, DECAY_FLOOR)
+            if ratio > DECAY_RATIO:
                 failures.append(f"{kick}: {name} still moves {late * 1e3:.3f} mV peak to peak "
                                 f"({early * 1e3:.3f} mV after the kick)")
-            if early > DECAY_FLOOR and late / early >= worst:
-                worst, worst_name = late / early, name
-        print(f"kick {index + 1} ({kick}): largest late to early ratio {worst:.3g} ({worst_name or 'nothing moved'})")
+            if ratio >= worst:
+                worst, worst_name = ratio, name
+        largest = max(largest, worst)
+        print(f"kick {index + 1} ({kick}): largest late to early ratio {worst:.3g} ({worst_name})")
+    report({"kick_ratio_max": largest})
     if failures:
         raise MeasureError("a kick did not die out, so no gain is given: " + "; ".join(failures))
+    return largest
 
 
 def gains(t, waves, plan):

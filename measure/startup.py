@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .files import MeasureError, entry, read_plan, read_wave, run_file
+from .files import MeasureError, entry, read_plan, read_wave, report, run_file
 
 PLAN = ["tramp", "tsettle"]
 OPERATING = ["reference", "stage3"]
@@ -32,6 +32,7 @@ def measure(folder_file=run_file):
     final = float(np.mean(reference[final_window]))
     mismatch = abs(final - operating["reference"]) / operating["reference"]
     print(f"reference at the end {final:.6g} V, started operating point {operating['reference']:.6g} V")
+    report({"start_err_pct": 100 * mismatch})
     if mismatch > AGREEMENT:
         raise MeasureError(f"the reference ends {100 * mismatch:.1f} % away from its started operating point")
 

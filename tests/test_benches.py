@@ -66,6 +66,13 @@ def test_startup_refuses_dead_operating_point(tmp_path):
         startup.measure(folder(tmp_path))
 
 
+@pytest.mark.parametrize("final, expected", [(1.01, 1.0), (0.985, 1.5)])
+def test_startup_agreement_with_operating_point(tmp_path, capsys, final, expected):
+    write_startup(tmp_path, lambda t: np.full_like(t, final), 1.0, 28e-3)
+    startup.measure(folder(tmp_path))
+    assert f"start_err_pct = {expected:.4f}" in capsys.readouterr().out
+
+
 def test_startup_refuses_two_percent_off(tmp_path):
     write_startup(tmp_path, lambda t: np.full_like(t, 1.03), 1.0, 28e-3)
     with pytest.raises(MeasureError):
@@ -111,6 +118,14 @@ PLAN = {"tkick": 1e-9, "tslot": 5e-9}
 def test_kicks_that_die_out():
     t = np.arange(0, 21.5e-9, 0.5e-12)
     func.kicks(t, kick_waves(t, PLAN, lambda after: np.exp(-after / 0.2e-9)), PLAN)
+
+
+def test_kick_ratio_of_a_known_decay():
+    # the late window opens 3.4 ns after the kick, so the ratio is about exp(-3.4 ns / tau)
+    tau = 1.2e-9
+    t = np.arange(0, 21.5e-9, 0.5e-12)
+    ratio = func.kicks(t, kick_waves(t, PLAN, lambda after: np.exp(-after / tau)), PLAN)
+    assert ratio == pytest.approx(np.exp(-3.4e-9 / tau), rel=0.05)
 
 
 @pytest.mark.parametrize("tau", [np.inf, 3e-9])

@@ -13,9 +13,12 @@ BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 
 
-def limits(path):
+def limits(paths):
     rows = {}
-    for spec in tomllib.loads(Path(path).read_text())["spec"]:
+    specs = [spec for path in paths for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
+    if not specs:
+        raise SystemExit(f"results_table: no [[spec]] rows in {', '.join(paths)}")
+    for spec in specs:
         bound = []
         if "min" in spec:
             bound.append(f"at least {spec['min']:g}")
@@ -77,7 +80,8 @@ def table(limit_rows, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
-    parser.add_argument("--limits", default="signoff/lagoon_stagger.limits.toml")
+    parser.add_argument("--limits", nargs="+",
+                        default=["signoff/lagoon_stagger.limits.toml", "signoff/lagoon_stagger.toml"])
     parser.add_argument("--run", required=True, help="words naming the run, printed above the table")
     parser.add_argument("--readme", help="replace the table between the markers in this file")
     args = parser.parse_args()

@@ -135,6 +135,13 @@ model_gain is met (see the README).
   emitter resistors rise with temperature and the inductors' series resistance does not.
 - The chain peaks near 45 GHz to 50 GHz at 34 dB (tt), 8 dB above the band. No row covers it, but it
   is where any oscillation would start.
+- Under mismatch the lowest in-band gain at tt spreads from 23.2 dB to 28.2 dB over the 20 fixed-seed
+  samples (make, schematic). The 17 dB target holds. The kit's mismatch card draws each npn13G2
+  instance's area with a 10 % sigma whatever its Nx, so every mirror ratio (an Nx 1 reference against an
+  Nx 10 or 2 x Nx 7 CE) and the Nx 1 to Nx 8 delta-VBE core move by about 14 %. Operating points at
+  seeds 1, 3, 6 and 20 put the reference sense voltage at 31.4, 34.7, 34.1 and 24.7 mV (32.5 mV without
+  mismatch). Splitting the mirror references and the core devices into several instances would average
+  these draws. That has not been done yet.
 - The noise figure (a stretch row) is 6.6 dB at ff_cold and 11.6 dB at ss_hot, against 8 dB.
 - The networks were tuned numerically on the whole chain at the four corners, not placed from the
   closed-form poles of the four-reactance interstage. Interstage 1 peaks near 15 GHz, interstage 2 near
