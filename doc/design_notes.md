@@ -127,8 +127,13 @@ These are design targets, tighter than the limits, that the first cut does not r
 model_gain is met (see the README).
 
 - Stage 3's CE has 0.41 V at ss_hot, not 0.45 V. Its emitter sits 0.08 V up there, because Lt3 (140 pH,
-  1.9 ohm) carries both sides' 41 mA, while vcb3 assumes 0.04 V. About 40 mV more offset in vcb3 would
-  fix it, and ss_cold has 36 mV to spare.
+  1.9 ohm) carries both sides' 41 mA, while vcb3 assumes 0.04 V. Raising stage 3's offset was tried and
+  undone. At 0.64 V instead of 0.6 V (roff3 453 um long instead of 425 um), func gave 0.437 V at ss_hot
+  and 0.501 V at ss_cold, but cbbase at ff_cold rose from 45.2 mV to 51.3 mV, over the 50 mV limit,
+  because the higher CB base lets the CB saturate at the swing's trough. At 466 um the shunt
+  replica qsh3 was nearly starved at ss_cold (its VBE fell 39 mV, about a seventh of its current).
+  The fix belongs with Lt3, for example a return for each side, which the next revision can weigh
+  against common-mode gain.
 - ls_cbbias draws 6.9 mA at tt against 4.5 mA, because the pull-downs that the hot reversed current
   needs take 4.8 mA.
 - The stage currents rise 1.45 times from tt to ss_hot instead of 1.3 times, because the mirrors' rsil
