@@ -91,6 +91,14 @@ reference and CB bias with stand-in loads, and at tt, 2.8 V, 125 C it fails even
 is therefore always shown from a supply ramp with every node discharged. In the whole amplifier the
 operating point converges and the startup bench uses it as the started state it checks against.
 
+**ls_cbbias needs two currents that icb cannot give.** Its only input is icb, which falls 1.31 times
+from 27 C to 125 C because it follows 1/rsil. The replica pull-up must rise with the CB current, and the
+pull-downs must not fall where the reversed base current peaks (hot). Both are therefore set by a VBE
+over a resistor of another kind: rhigh for the pull-up bias (rises about 1.26 times to 125 C) and rppd for
+the pull-down sinks (nearly flat). These are the only resistors outside ls_ref that are not rsil, and
+each carries its reason in the netlist. A port carrying a copy of the reference current would let them
+go back to rsil.
+
 ## Pull-down sizing
 
 The reversed base current of each stage's CB pair was swept at 2.8 V from -40 C to 125 C, quiescent and
