@@ -35,7 +35,7 @@ xqx1 n1 nxd vss vss npn13G2 Nx=2
 xcfb1 fb1 vss cap_cmim w=20u l=20u
 * follower, Nx 4 at 1.1 mA
 xqf1 vcc fb1 vcb1 vss npn13G2 Nx=4
-* pull-down 1.1 mA at tt, 0.99 mA at ss_hot: 3.3x the worst reversed current (296 uA)
+* pull-down 1.1 mA at tt, 0.99 mA at ss_hot: 3.9x the worst reversed current (255 uA, make cbsweep)
 * Rpd is rppd, so the sink barely moves with temperature.
 xqpd1 vcb1 n1 nepd1 vss npn13G2 Nx=4
 xrpd1 nepd1 vss vss rppd w=4u l=7.6u
@@ -50,7 +50,7 @@ xrk2 nek2 vss vss rsil w=0.5u l=214u
 xqx2 n2 nxd vss vss npn13G2 Nx=2
 xcfb2 fb2 vss cap_cmim w=20u l=20u
 xqf2 vcc fb2 vcb2 vss npn13G2 Nx=4
-* pull-down 1.24 mA at tt, 1.13 mA at ss_hot: 3.4x the worst reversed current (335 uA)
+* pull-down 1.24 mA at tt, 1.13 mA at ss_hot: 4.4x the worst reversed current (255 uA, make cbsweep)
 xqpd2 vcb2 n2 nepd2 vss npn13G2 Nx=4
 xrpd2 nepd2 vss vss rppd w=4u l=6.7u
 

@@ -7,7 +7,7 @@ xcep midp bp em vss npn13G2 Nx=10
 xcen midn bn em vss npn13G2 Nx=10
 
 * CB pair
-* Nx 8 at 5 mA, 0.63 mA/Nx (hbt tables, tt, VCE 1.2 V)
+* Nx 8 at 5 mA, 0.63 mA/Nx (hbt tables, tt, VCE 1.2 V, the highest listed; func reads about 2 V)
 xcbp cp cbbp midp vss npn13G2 Nx=8
 xcbn cn cbbn midn vss npn13G2 Nx=8
 
@@ -17,8 +17,8 @@ xcbn cn cbbn midn vss npn13G2 Nx=8
 * common-mode output resistance negative near 50 GHz.
 xrcbp vcb cbbp vss rsil w=2u l=6u
 xrcbn vcb cbbn vss rsil w=2u l=6u
-* The tie makes the joined bases a virtual ground for the differential signal, so only
-* even harmonics reach the bypass and the follower.
+* The tie (about 0.8 ohm) makes the joined bases a virtual ground for the differential
+* signal, so only even harmonics reach the bypass and the follower.
 xrtie cbbp cbbn vss rsil w=20u l=1u
 xrdampp cbbp cbbpd vss rsil w=10u l=3.1u
 xrdampn cbbn cbbnd vss rsil w=10u l=3.1u

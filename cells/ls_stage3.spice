@@ -10,7 +10,7 @@ xcen1 midn bn em vss npn13G2 Nx=7
 xcen2 midn bn em vss npn13G2 Nx=7
 
 * CB pair, two instances a side
-* 2 x Nx 8 at 14 mA, 0.875 mA/Nx (hbt tables, tt, VCE 1.2 V)
+* 2 x Nx 8 at 14 mA, 0.875 mA/Nx (hbt tables, tt, VCE 1.2 V, the highest listed; func reads about 2 V)
 xcbp1 cp cbbp midp vss npn13G2 Nx=8
 xcbp2 cp cbbp midp vss npn13G2 Nx=8
 xcbn1 cn cbbn midn vss npn13G2 Nx=8
@@ -22,8 +22,8 @@ xcbn2 cn cbbn midn vss npn13G2 Nx=8
 * common-mode output resistance negative near 50 GHz.
 xrcbp vcb cbbp vss rsil w=2u l=4u
 xrcbn vcb cbbn vss rsil w=2u l=4u
-* The tie makes the joined bases a virtual ground for the differential signal, so only
-* even harmonics reach the bypass and the follower.
+* The tie (about 0.8 ohm) makes the joined bases a virtual ground for the differential
+* signal, so only even harmonics reach the bypass and the follower.
 xrtie cbbp cbbn vss rsil w=20u l=1u
 xrdampp cbbp cbbpd vss rsil w=10u l=3.1u
 xrdampn cbbn cbbnd vss rsil w=10u l=3.1u
