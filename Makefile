@@ -4,7 +4,7 @@ CONFIG := signoff/lagoon_stagger.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all amp test pytest signoff tables cbsweep deps clean
+.PHONY: all amp test pytest layout signoff tables cbsweep returns crossed deps clean
 
 all: amp
 
@@ -16,7 +16,7 @@ build/deps.stamp: requirements.txt
 	touch $@
 
 # main job: the amplifier at tt
-amp: deps
+amp: deps layout
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) func --corner tt
 	@echo
@@ -25,11 +25,15 @@ amp: deps
 
 test: pytest signoff
 
+# the drawn core: build/gds/CELL.gds for ls_stage1, ls_stage2, ls_stage3 and ls_cbbias
+layout: deps
+	$(PYTHON) layout/ls_core.py --out build/gds
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; signoff exits non-zero on FAIL or ERROR
-signoff: deps
+signoff: deps layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -46,3 +50,11 @@ cbsweep:
 
 clean:
 	rm -rf build spec
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed: deps layout
+	$(PYTHON) tools/crossed.py -j 4
+
+# cbbase and sp with every unextracted lead and return inductance at 0.5, 1 and 2 times its estimate
+returns: deps layout
+	$(PYTHON) tools/returns.py -j 3

@@ -6,55 +6,91 @@
 * rb + re + wT*Le of the Nx 10 input pair.
 xlshp inp vss ls_ind l=560p
 xcinp inp mp cap_cmim w=31.9u l=31.9u
-xlinp mp b1p ls_ind l=97p
+* Each series cap_cmim has a bottom-plate load at its second terminal, from the Metal5-to-substrate
+* coefficients (7.14 aF/um2 of area and 27.5 aF/um of edge): 10.8 fF for the 31.9 um input block.
+xbpinp mp vss cparasitic c=10.8f
+xlinp mp i1p ls_ind l=97p
 xlshn inn vss ls_ind l=560p
 xcinn inn mn cap_cmim w=31.9u l=31.9u
-xlinn mn b1n ls_ind l=97p
+xbpinn mn vss cparasitic c=10.8f
+xlinn mn i1n ls_ind l=97p
 
 * input cascode
 xs1 b1p b1n e1p e1n c1p c1n vcb1 ibias1 gb1 vcc vss ls_stage1
-xle1p e1p t1 ls_ind l=58p
-xle1n e1n t1 ls_ind l=58p
+* Le is 58 pH from each emitter to the tail, of which the drawn emitter lead is about 5 pH.
+xle1p l1p t1 ls_ind l=53p
+xle1n l1n t1 ls_ind l=53p
 * The tail inductor degenerates common mode only.
 xlt1 t1 vss ls_ind l=250p
-xlgb1 gb1 vss ls_ind l=15p
+
+* unextracted leads of stage 1
+* Each is a straight bar, L = 0.2 l (ln(2 l/(w + t)) + 0.5 + (w + t)/(3 l)) nH with l, w, t in mm.
+* base: Metal2 4.8 x 0.86 um, 2.5 pH
+xllb1p i1p b1p ls_ind l=2.5p
+xllb1n i1n b1n ls_ind l=2.5p
+* emitter: a third of the 18.5 um band (Metal2 and Metal3, 1.56 wide) and Metal3 4.8 x 1.56 um, 5 pH
+xlle1p e1p l1p ls_ind l=5p
+xlle1n e1n l1n ls_ind l=5p
+* collector: a third of the 14.8 um PCell strap (Metal1 0.44 wide) and Metal1 4.0 x 0.8 um, 5 pH
+xllc1p c1p a1p ls_ind l=5p
+xllc1n c1n a1n ls_ind l=5p
+* bypass return: 20 um across the 30 um Metal5 sheet, 5.1 pH, its 3 x 8.3 um tab, 0.7 pH, and the
+* undrawn via stack from the gndb pad down to the ground plane, about 2 pH
+xlgb1 gb1 vss ls_ind l=8p
 
 * interstage 1
 * Series L1 (xls), shunt feed L2 (xlf), DC block C1 (xcs) and series L3 (xlb), as in
 * the four-reactance network. All passives were tuned on the whole chain at the four corners.
-xcpad1p c1p vss cap_cmim w=8.9u l=8.9u
-xls1p c1p f1p ls_ind l=585p
-xlf1p f1p vcc ls_ind l=168p
-xcs1p f1p g1p cap_cmim w=6.4u l=6.4u
-xlb1p g1p b2p ls_ind l=76p
-xcpad1n c1n vss cap_cmim w=8.9u l=8.9u
-xls1n c1n f1n ls_ind l=585p
-xlf1n f1n vcc ls_ind l=168p
-xcs1n f1n g1n cap_cmim w=6.4u l=6.4u
-xlb1n g1n b2n ls_ind l=76p
+xcpad1p a1p vss cap_cmim w=10.16u l=10.16u
+xls1p a1p f1p ls_ind l=744.8p
+xlf1p f1p vcc ls_ind l=168.5p
+xcs1p f1p g1p cap_cmim w=6.444u l=6.444u
+xbps1p g1p vss cparasitic c=1.01f
+xlb1p g1p i2p ls_ind l=51.23p
+xcpad1n a1n vss cap_cmim w=10.16u l=10.16u
+xls1n a1n f1n ls_ind l=744.8p
+xlf1n f1n vcc ls_ind l=168.5p
+xcs1n f1n g1n cap_cmim w=6.444u l=6.444u
+xbps1n g1n vss cparasitic c=1.01f
+xlb1n g1n i2n ls_ind l=51.23p
 
 * middle cascode
 xs2 b2p b2n e2 c2p c2n vcb2 ibias2 gb2 vcc vss ls_stage2
-xlt2 e2 vss ls_ind l=250p
-xlgb2 gb2 vss ls_ind l=15p
+xlt2 l2 vss ls_ind l=246p
+
+* unextracted leads of stage 2, drawn as in stage 1
+xllb2p i2p b2p ls_ind l=2.5p
+xllb2n i2n b2n ls_ind l=2.5p
+* emitters: the Metal3 sheet across the axis (11.1 x 18.5 um), 2.7 pH, and its 4.8 x 3.0 um tab, 1.6 pH
+xllt2 e2 l2 ls_ind l=4p
+xllc2p c2p a2p ls_ind l=5p
+xllc2n c2n a2n ls_ind l=5p
+xlgb2 gb2 vss ls_ind l=8p
 
 * interstage 2
-xcpad2p c2p vss cap_cmim w=5.0u l=5.0u
-xls2p c2p f2p ls_ind l=110p
-xlf2p f2p vcc ls_ind l=183p
-xcs2p f2p g2p cap_cmim w=14.2u l=14.2u
-xlb2p g2p b3p ls_ind l=215p
-xcpad2n c2n vss cap_cmim w=5.0u l=5.0u
-xls2n c2n f2n ls_ind l=110p
-xlf2n f2n vcc ls_ind l=183p
-xcs2n f2n g2n cap_cmim w=14.2u l=14.2u
-xlb2n g2n b3n ls_ind l=215p
+xcpad2p a2p vss cap_cmim w=6.003u l=6.003u
+xls2p a2p f2p ls_ind l=185.6p
+xlf2p f2p vcc ls_ind l=162.8p
+xcs2p f2p g2p cap_cmim w=15.91u l=15.91u
+xbps2p g2p vss cparasitic c=3.56f
+xlb2p g2p i3p ls_ind l=116.6p
+xcpad2n a2n vss cap_cmim w=6.003u l=6.003u
+xls2n a2n f2n ls_ind l=185.6p
+xlf2n f2n vcc ls_ind l=162.8p
+xcs2n f2n g2n cap_cmim w=15.91u l=15.91u
+xbps2n g2n vss cparasitic c=3.56f
+xlb2n g2n i3n ls_ind l=116.6p
 
 * output cascode
 xs3 b3p b3n e3 c3p c3n vcb3 ibias3 gb3 vcc vss ls_stage3
-xlt3 e3 vss ls_ind l=140p
-* Stage 3's twelve bypass plates return through vias along both CB pairs, so its estimate is
-* 10 pH, and the drawn return must hold it: cb_base at ff_cold reads 45 mV at 10 pH, 65 mV at 15 pH.
+xlt3 l3 vss ls_ind l=135p
+
+* unextracted leads of stage 3
+xllb3p i3p b3p ls_ind l=8p
+xllb3n i3n b3n ls_ind l=8p
+xllt3 e3 l3 ls_ind l=5p
+xllc3p c3p a3p ls_ind l=10p
+xllc3n c3n a3n ls_ind l=10p
 xlgb3 gb3 vss ls_ind l=10p
 
 * output network
@@ -64,14 +100,16 @@ xlgb3 gb3 vss ls_ind l=10p
 * near 50 GHz against the inductance of the bypass return.
 xlcm v3 vcc ls_ind l=60p
 xrcm v3 vcc vss rsil w=10u l=7.4u
-xcpad3p c3p vss cap_cmim w=3.0u l=3.0u
-xlf3p c3p v3 ls_ind l=190p
-xcop c3p op cap_cmim w=7.3u l=7.3u
-xlop op outp ls_ind l=38p
-xcpad3n c3n vss cap_cmim w=3.0u l=3.0u
-xlf3n c3n v3 ls_ind l=190p
-xcon c3n on cap_cmim w=7.3u l=7.3u
-xlon on outn ls_ind l=38p
+xcpad3p a3p vss cap_cmim w=3.31u l=3.31u
+xlf3p a3p v3 ls_ind l=199.6p
+xcop a3p op cap_cmim w=9u l=9u
+xbpop op vss cparasitic c=1.57f
+xlop op outp ls_ind l=39.27p
+xcpad3n a3n vss cap_cmim w=3.31u l=3.31u
+xlf3n a3n v3 ls_ind l=199.6p
+xcon a3n on cap_cmim w=9u l=9u
+xbpon on vss cparasitic c=1.57f
+xlon on outn ls_ind l=39.27p
 
 * bias
 * icb runs from xref to xcb.
@@ -84,19 +122,19 @@ xdecap2 vcc vss cap_cmim w=28.8u l=28.8u
 xdecap3 vcc vss cap_cmim w=28.8u l=28.8u
 xdecap4 vcc vss cap_cmim w=28.8u l=28.8u
 
-* wire loads
-xwb1p b1p vss cparasitic c=3f
-xwc1p c1p vss cparasitic c=4f
-xwb2p b2p vss cparasitic c=3f
-xwc2p c2p vss cparasitic c=4f
-xwb3p b3p vss cparasitic c=3f
-xwc3p c3p vss cparasitic c=4f
-xwb1n b1n vss cparasitic c=3f
-xwc1n c1n vss cparasitic c=4f
-xwb2n b2n vss cparasitic c=3f
-xwc2n c2n vss cparasitic c=4f
-xwb3n b3n vss cparasitic c=3f
-xwc3n c3n vss cparasitic c=4f
+* wire loads of the undrawn leads from the core's edge to each inductor
+xwb1p i1p vss cparasitic c=3f
+xwc1p a1p vss cparasitic c=4f
+xwb2p i2p vss cparasitic c=3f
+xwc2p a2p vss cparasitic c=4f
+xwb3p i3p vss cparasitic c=3f
+xwc3p a3p vss cparasitic c=4f
+xwb1n i1n vss cparasitic c=3f
+xwc1n a1n vss cparasitic c=4f
+xwb2n i2n vss cparasitic c=3f
+xwc2n a2n vss cparasitic c=4f
+xwb3n i3n vss cparasitic c=3f
+xwc3n a3n vss cparasitic c=4f
 xwoutp outp vss cparasitic c=5f
 xwoutn outn vss cparasitic c=5f
 .ends ls_amp

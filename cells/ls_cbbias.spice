@@ -28,9 +28,9 @@ xqsh1 fb1 nb1 vss vss npn13G2 Nx=1
 * follower replica, 0.3 mA/Nx like the follower
 xqfr1 fb1 fb1 n1 vss npn13G2 Nx=1
 * 100 uA x 5.95 kohm = 0.6 V, rsil to cancel the 1/rsil of icb
-xroff1 n1 nb1 vss rsil w=0.5u l=425u
+xroff1 n1 nb1 vss rsil w=0.5u l=105.7u b=3
 xqk1 nb1 iref nek1 vss npn13G2 Nx=1
-xrk1 nek1 vss vss rsil w=0.5u l=214u
+xrk1 nek1 vss vss rsil w=0.5u l=106.635u b=1
 xqx1 n1 nxd vss vss npn13G2 Nx=2
 xcfb1 fb1 vss cap_cmim w=20u l=20u
 * follower, Nx 4 at 1.1 mA
@@ -44,9 +44,9 @@ xrpd1 nepd1 vss vss rppd w=4u l=7.6u
 xmpu2 fb2 pbias vcc vcc sg13_hv_pmos w=350u l=1u ng=35 as=101.5p ad=101.5p ps=721u pd=721u
 xqsh2 fb2 nb2 vss vss npn13G2 Nx=1
 xqfr2 fb2 fb2 n2 vss npn13G2 Nx=1
-xroff2 n2 nb2 vss rsil w=0.5u l=434u
+xroff2 n2 nb2 vss rsil w=0.5u l=107.95u b=3
 xqk2 nb2 iref nek2 vss npn13G2 Nx=1
-xrk2 nek2 vss vss rsil w=0.5u l=214u
+xrk2 nek2 vss vss rsil w=0.5u l=106.635u b=1
 xqx2 n2 nxd vss vss npn13G2 Nx=2
 xcfb2 fb2 vss cap_cmim w=20u l=20u
 xqf2 vcc fb2 vcb2 vss npn13G2 Nx=4
@@ -58,9 +58,9 @@ xrpd2 nepd2 vss vss rppd w=4u l=6.7u
 xmpu3 fb3 pbias vcc vcc sg13_hv_pmos w=350u l=1u ng=35 as=101.5p ad=101.5p ps=721u pd=721u
 xqsh3 fb3 nb3 vss vss npn13G2 Nx=1
 xqfr3 fb3 fb3 n3 vss npn13G2 Nx=1
-xroff3 n3 nb3 vss rsil w=0.5u l=425u
+xroff3 n3 nb3 vss rsil w=0.5u l=105.7u b=3
 xqk3 nb3 iref nek3 vss npn13G2 Nx=1
-xrk3 nek3 vss vss rsil w=0.5u l=214u
+xrk3 nek3 vss vss rsil w=0.5u l=106.635u b=1
 xqx3 n3 nxd vss vss npn13G2 Nx=2
 xcfb3 fb3 vss cap_cmim w=20u l=20u
 * follower, Nx 10 at 2.4 mA
@@ -70,9 +70,4 @@ xqpd3a vcb3 n3 nepd3a vss npn13G2 Nx=4
 xrpd3a nepd3a vss vss rppd w=4u l=6.7u
 xqpd3b vcb3 n3 nepd3b vss npn13G2 Nx=4
 xrpd3b nepd3b vss vss rppd w=4u l=6.7u
-
-* wire loads
-xwiref iref vss cparasitic c=5f
-xwpbias pbias vss cparasitic c=5f
-xwnxd nxd vss cparasitic c=5f
 .ends ls_cbbias

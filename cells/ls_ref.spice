@@ -4,13 +4,22 @@
 .subckt ls_ref ibias1 ibias2 ibias3 icb vcc vss
 
 * delta-VBE core, 250 uA a branch
-* Nx 1 against Nx 8 gives VT ln 8 = 54 mV across R1.
-xq1 nbase nbase vss vss npn13G2 Nx=1
-xq2 pg nbase sense_p vss npn13G2 Nx=8
+* 2 x Nx 1 against 8 x Nx 2 gives VT ln 8 = 54 mV across R1. Each instance draws its own
+* area (10 % sigma), so the split cuts the spread of the ratio from 14 % to 8 %.
+xq1a nbase nbase vss vss npn13G2 Nx=1
+xq1b nbase nbase vss vss npn13G2 Nx=1
+xq2a pg nbase sense_p vss npn13G2 Nx=2
+xq2b pg nbase sense_p vss npn13G2 Nx=2
+xq2c pg nbase sense_p vss npn13G2 Nx=2
+xq2d pg nbase sense_p vss npn13G2 Nx=2
+xq2e pg nbase sense_p vss npn13G2 Nx=2
+xq2f pg nbase sense_p vss npn13G2 Nx=2
+xq2g pg nbase sense_p vss npn13G2 Nx=2
+xq2h pg nbase sense_p vss npn13G2 Nx=2
 * R1 is rppd (tc1 +170 ppm/K) so the current rises with T; rsil (+3100 ppm/K) would cancel it.
 * It is split in two so that sense_p to sense_n reads half the core current times R1.
-xr1a sense_p sense_n vss rppd w=2u l=0.845u
-xr1b sense_n vss vss rppd w=2u l=0.845u
+xr1a sense_p sense_n vss rppd w=2u l=0.80u
+xr1b sense_n vss vss rppd w=2u l=0.80u
 xm1 pg pg vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 xm2 nbase pg vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 
@@ -44,12 +53,12 @@ xqxo nflat nxd vss vss npn13G2 Nx=1
 xmcb ncb ncb vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 xmcbo icb ncb vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=58p ad=58p ps=412u pd=412u
 
-* outputs, 0.5, 0.5 and 1.0 mA at tt, 27 C
+* outputs, 1, 1 and 2 mA at tt, 27 C, into two mirror references a stage
 * Wide devices, so that with only 0.5 V across them (pin at 1.9 V, 2.4 V supply)
 * they lose under 2 % at ss_hot.
-xmo1 ibias1 pg vcc vcc sg13_hv_pmos w=400u l=1u ng=40 as=116p ad=116p ps=824u pd=824u
-xmo2 ibias2 pg vcc vcc sg13_hv_pmos w=400u l=1u ng=40 as=116p ad=116p ps=824u pd=824u
-xmo3 ibias3 pg vcc vcc sg13_hv_pmos w=800u l=1u ng=80 as=232p ad=232p ps=1648u pd=1648u
+xmo1 ibias1 pg vcc vcc sg13_hv_pmos w=800u l=1u ng=80 as=232p ad=232p ps=1648u pd=1648u
+xmo2 ibias2 pg vcc vcc sg13_hv_pmos w=800u l=1u ng=80 as=232p ad=232p ps=1648u pd=1648u
+xmo3 ibias3 pg vcc vcc sg13_hv_pmos w=1600u l=1u ng=160 as=464p ad=464p ps=3296u pd=3296u
 
 * wire loads
 xwpg pg vss cparasitic c=20f

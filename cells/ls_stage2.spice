@@ -31,25 +31,23 @@ xbypn2 cbbnd gndb cap_cmim w=13u l=13u
 xbypn3 cbbnd gndb cap_cmim w=13u l=13u
 xbypn4 cbbnd gndb cap_cmim w=13u l=13u
 
-* base bias mirror, 1:10
+* base bias mirror, 1:5
 * xqbuf supplies the CE base currents, so ibias loses only its own base current.
-* The reference base resistor is 10 times each CE feed resistor, so the feed
+* The reference base resistor is 5 times each CE feed resistor, so the feed
 * drops match and beta falls out.
-xqref ibias refb refe vss npn13G2 Nx=1
+* Two reference instances average their area draws (10 % sigma each).
+xqref1 ibias refb refe vss npn13G2 Nx=1
+xqref2 ibias refb refe vss npn13G2 Nx=1
 xqbuf vcc ibias bias vss npn13G2 Nx=1
-xrbleed bias vss vss rsil w=0.5u l=145u b=9
-xrrefb bias refb vss rsil w=0.5u l=46.50u b=3
-* Rrefe is 10 times the emitter-path resistance of one CE side (twice the series R of Lt), plus
-* about 12 ohm that offsets the extra self-heating of xqref, whose VCE is near 1.7 V.
-xrrefe refe vss vss rsil w=2u l=20.98u
+xrbleed bias vss vss rsil w=0.5u l=36.635u b=38
+xrrefb bias refb vss rsil w=0.5u l=18.235u b=4
+* Rrefe is 5 times the emitter-path resistance of one CE side (twice the series R of Lt), plus
+* about 6 ohm that offsets the extra self-heating of the references, whose VCE is near 1.7 V.
+xrrefe refe vss vss rsil w=4u l=20.98u
 * The feed resistors also load the interstage and set its Q.
 xrfeedp bias bp vss rsil w=0.5u l=17.70u
 xrfeedn bias bn vss rsil w=0.5u l=17.70u
 * dominant pole of the xqref-xqbuf loop
 xccomp ibias vss cap_cmim w=26u l=26u
 
-* wire loads
-xwmidp midp vss cparasitic c=2f
-xwmidn midn vss cparasitic c=2f
-xwbias bias vss cparasitic c=5f
 .ends ls_stage2

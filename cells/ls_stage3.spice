@@ -40,25 +40,22 @@ xbypn4 cbbnd gndb cap_cmim w=13u l=13u
 xbypn5 cbbnd gndb cap_cmim w=13u l=13u
 xbypn6 cbbnd gndb cap_cmim w=13u l=13u
 
-* base bias mirror, 1:14
+* base bias mirror, 1:7
 * xqbuf supplies the CE base currents, so ibias loses only its own base current.
-* The reference base resistor is 14 times each CE feed resistor, so the feed
+* The reference base resistor is 7 times each CE feed resistor, so the feed
 * drops match and beta falls out.
-xqref ibias refb refe vss npn13G2 Nx=1
+* Two reference instances average their area draws (10 % sigma each).
+xqref1 ibias refb refe vss npn13G2 Nx=1
+xqref2 ibias refb refe vss npn13G2 Nx=1
 xqbuf vcc ibias bias vss npn13G2 Nx=1
-xrbleed bias vss vss rsil w=0.5u l=145u b=9
-xrrefb bias refb vss rsil w=0.5u l=55.88u b=0
-* Rrefe is 14 times the emitter-path resistance of one CE side (twice the series R of Lt), plus
-* about 12 ohm that offsets the extra self-heating of xqref, whose VCE is near 1.7 V.
-xrrefe refe vss vss rsil w=2u l=16.71u
+xrbleed bias vss vss rsil w=0.5u l=33.965u b=41
+xrrefb bias refb vss rsil w=0.5u l=27.94u
+* Rrefe is 7 times the emitter-path resistance of one CE side (twice the series R of Lt), plus
+* about 6 ohm that offsets the extra self-heating of the references, whose VCE is near 1.7 V.
+xrrefe refe vss vss rsil w=4u l=16.71u
 * The feed resistors also load the interstage and set its Q.
 xrfeedp bias bp vss rsil w=0.5u l=2.84u
 xrfeedn bias bn vss rsil w=0.5u l=2.84u
 * dominant pole of the xqref-xqbuf loop
 xccomp ibias vss cap_cmim w=26u l=26u
-
-* wire loads
-xwmidp midp vss cparasitic c=3f
-xwmidn midn vss cparasitic c=3f
-xwbias bias vss cparasitic c=5f
 .ends ls_stage3

@@ -22,6 +22,7 @@ def figures(band_file, wide_file):
     dd = differential(mixed_mode(freq, s))
     s21 = db20(dd[:, 1, 0])
     s11 = db20(dd[:, 0, 0])
+    s22 = db20(dd[:, 1, 1])
 
     wide_freq, wide_s = read_smatrix(wide_file)
     covers(wide_freq, WIDE, wide_file)
@@ -30,6 +31,8 @@ def figures(band_file, wide_file):
     k, delta = rollett(differential(wide_mm))
     cm = common(wide_mm)
     cm_k, _ = rollett(cm)
+    wide_s21 = db20(differential(wide_mm)[:, 1, 0])
+    peak = int(np.argmax(wide_s21))
 
     return {
         "s21_min_db": lowest(freq, s21, BAND)[0],
@@ -39,6 +42,9 @@ def figures(band_file, wide_file):
         "delta_max": float(np.max(delta)),
         "cm_gain_max_db": float(np.max(db20(cm[:, 1, 0]))),
         "cm_k_min": float(np.min(cm_k)),
+        "s22_max_db": highest(freq, s22, BAND)[0],
+        "s21_peak_db": float(wide_s21[peak]),
+        "s21_peak_ghz": float(wide_freq[peak] / 1e9),
     }
 
 

@@ -109,7 +109,8 @@ def test_sp_figures_pick_worst_in_both_orders(tmp_path, swap):
     m = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
     for index, gain in enumerate(gains):
         match = 0.5 - 0.1 * index if swap else 0.3 + 0.1 * index
-        smm = np.diag([match, 0.2, 0.2, 0.2]).astype(complex)
+        output = [0.2, 0.35, 0.25][::-1][index] if swap else [0.2, 0.35, 0.25][index]
+        smm = np.diag([match, output, 0.2, 0.2]).astype(complex)
         smm[1, 0] = 8.0 * gain
         smm[0, 1] = 0.01
         sb[index] = np.linalg.inv(m) @ smm @ m
@@ -122,6 +123,10 @@ def test_sp_figures_pick_worst_in_both_orders(tmp_path, swap):
     assert values["k_min"] == pytest.approx(1.25625, abs=1e-9)
     assert values["delta_max"] == pytest.approx(np.hypot(0.2, 0.24), abs=1e-9)
     assert values["cm_gain_max_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-9)
+    assert values["s22_max_db"] == pytest.approx(20 * np.log10(0.35), abs=1e-9)
+    # the wide sweep's largest Sdd21 is the marginal two-port's 4.0, wherever it stands
+    assert values["s21_peak_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-9)
+    assert values["s21_peak_ghz"] == pytest.approx(120.2 if not swap else 0.1, abs=1e-9)
 
 
 def test_sp_figures_refuse_short_sweep(tmp_path, cases):
