@@ -25,9 +25,15 @@ amp: deps layout
 
 test: pytest signoff
 
-# the drawn core: build/gds/CELL.gds for ls_stage1, ls_stage2, ls_stage3 and ls_cbbias
+# the drawn core: build/gds/CELL.gds, Magic's extraction, and the reduced netlist that the
+# main configuration simulates (build/reduced/CELL.spice)
+DRAWN := ls_stage1 ls_stage2 ls_stage3 ls_cbbias
 layout: deps
 	$(PYTHON) layout/ls_core.py --out build/gds
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,9 @@
 * Lagoon-Stagger differential noise figure at 32 GHz
 .include cells/ls_amp.spice
 
+* KLU gives wrong .noise results, so this deck goes back to the Sparse solver.
+.options sparse
+
 vsup vcc 0 {vdd}
 xamp inp inn outp outn vcc 0 ls_amp
 

@@ -41,18 +41,18 @@ xlgb1 gb1 vss ls_ind l=8p
 * interstage 1
 * Series L1 (xls), shunt feed L2 (xlf), DC block C1 (xcs) and series L3 (xlb), as in
 * the four-reactance network. All passives were tuned on the whole chain at the four corners.
-xcpad1p a1p vss cap_cmim w=10.16u l=10.16u
-xls1p a1p f1p ls_ind l=744.8p
-xlf1p f1p vcc ls_ind l=168.5p
-xcs1p f1p g1p cap_cmim w=6.444u l=6.444u
+xcpad1p a1p vss cap_cmim w=10.76u l=10.76u
+xls1p a1p f1p ls_ind l=689.6p
+xlf1p f1p vcc ls_ind l=177.3p
+xcs1p f1p g1p cap_cmim w=6.455u l=6.455u
 xbps1p g1p vss cparasitic c=1.01f
-xlb1p g1p i2p ls_ind l=51.23p
-xcpad1n a1n vss cap_cmim w=10.16u l=10.16u
-xls1n a1n f1n ls_ind l=744.8p
-xlf1n f1n vcc ls_ind l=168.5p
-xcs1n f1n g1n cap_cmim w=6.444u l=6.444u
+xlb1p g1p i2p ls_ind l=51.62p
+xcpad1n a1n vss cap_cmim w=10.76u l=10.76u
+xls1n a1n f1n ls_ind l=689.6p
+xlf1n f1n vcc ls_ind l=177.3p
+xcs1n f1n g1n cap_cmim w=6.455u l=6.455u
 xbps1n g1n vss cparasitic c=1.01f
-xlb1n g1n i2n ls_ind l=51.23p
+xlb1n g1n i2n ls_ind l=51.62p
 
 * middle cascode
 xs2 b2p b2n e2 c2p c2n vcb2 ibias2 gb2 vcc vss ls_stage2
@@ -68,18 +68,18 @@ xllc2n c2n a2n ls_ind l=5p
 xlgb2 gb2 vss ls_ind l=8p
 
 * interstage 2
-xcpad2p a2p vss cap_cmim w=6.003u l=6.003u
-xls2p a2p f2p ls_ind l=185.6p
-xlf2p f2p vcc ls_ind l=162.8p
-xcs2p f2p g2p cap_cmim w=15.91u l=15.91u
-xbps2p g2p vss cparasitic c=3.56f
-xlb2p g2p i3p ls_ind l=116.6p
-xcpad2n a2n vss cap_cmim w=6.003u l=6.003u
-xls2n a2n f2n ls_ind l=185.6p
-xlf2n f2n vcc ls_ind l=162.8p
-xcs2n f2n g2n cap_cmim w=15.91u l=15.91u
-xbps2n g2n vss cparasitic c=3.56f
-xlb2n g2n i3n ls_ind l=116.6p
+xcpad2p a2p vss cap_cmim w=6.055u l=6.055u
+xls2p a2p f2p ls_ind l=187.7p
+xlf2p f2p vcc ls_ind l=151.1p
+xcs2p f2p g2p cap_cmim w=15.95u l=15.95u
+xbps2p g2p vss cparasitic c=3.57f
+xlb2p g2p i3p ls_ind l=88.23p
+xcpad2n a2n vss cap_cmim w=6.055u l=6.055u
+xls2n a2n f2n ls_ind l=187.7p
+xlf2n f2n vcc ls_ind l=151.1p
+xcs2n f2n g2n cap_cmim w=15.95u l=15.95u
+xbps2n g2n vss cparasitic c=3.57f
+xlb2n g2n i3n ls_ind l=88.23p
 
 * output cascode
 xs3 b3p b3n e3 c3p c3n vcb3 ibias3 gb3 vcc vss ls_stage3
@@ -98,18 +98,18 @@ xlgb3 gb3 vss ls_ind l=10p
 * 6 ohm rsil across it. Differential signals see a virtual ground there, while common
 * mode is damped, which keeps the common-mode output resistance of the CB pair positive
 * near 50 GHz against the inductance of the bypass return.
-xlcm v3 vcc ls_ind l=60p
-xrcm v3 vcc vss rsil w=10u l=7.4u
-xcpad3p a3p vss cap_cmim w=3.31u l=3.31u
-xlf3p a3p v3 ls_ind l=199.6p
+xlcm v3 vcc ls_ind l=54.12p
+xrcm v3 vcc vss rsil w=10u l=7.729u
+xcpad3p a3p vss cap_cmim w=3.706u l=3.706u
+xlf3p a3p v3 ls_ind l=177.6p
 xcop a3p op cap_cmim w=9u l=9u
 xbpop op vss cparasitic c=1.57f
-xlop op outp ls_ind l=39.27p
-xcpad3n a3n vss cap_cmim w=3.31u l=3.31u
-xlf3n a3n v3 ls_ind l=199.6p
+xlop op outp ls_ind l=45.34p
+xcpad3n a3n vss cap_cmim w=3.706u l=3.706u
+xlf3n a3n v3 ls_ind l=177.6p
 xcon a3n on cap_cmim w=9u l=9u
 xbpon on vss cparasitic c=1.57f
-xlon on outn ls_ind l=39.27p
+xlon on outn ls_ind l=45.34p
 
 * bias
 * icb runs from xref to xcb.
