@@ -28,6 +28,10 @@
 * about 15, which would hide a ringing kick.
 .options method=trap
 
+* The supply ramps from zero, where KLU's pivoting stalls Newton on the extracted core, so this
+* deck goes back to the Sparse solver.
+.options sparse
+
 vsup vcc 0 pwl(0 0 {tsupply} {vdd})
 xamp inp inn outp outn vcc 0 ls_amp
 

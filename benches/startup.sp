@@ -9,6 +9,10 @@
 .csparam tstop = {tramp + tafter}
 .csparam tstep = {min(tramp/20, 5n)}
 
+* The supply ramps from zero, where KLU's pivoting stalls Newton on the extracted core, so this
+* deck goes back to the Sparse solver.
+.options sparse
+
 * The DC value serves the operating point, the ramp the transient.
 vsup vcc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xamp inp inn outp outn vcc 0 ls_amp

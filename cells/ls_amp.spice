@@ -41,18 +41,18 @@ xlgb1 gb1 vss ls_ind l=8p
 * interstage 1
 * Series L1 (xls), shunt feed L2 (xlf), DC block C1 (xcs) and series L3 (xlb), as in
 * the four-reactance network. All passives were tuned on the whole chain at the four corners.
-xcpad1p a1p vss cap_cmim w=10.76u l=10.76u
-xls1p a1p f1p ls_ind l=689.6p
-xlf1p f1p vcc ls_ind l=177.3p
-xcs1p f1p g1p cap_cmim w=6.455u l=6.455u
-xbps1p g1p vss cparasitic c=1.01f
-xlb1p g1p i2p ls_ind l=51.62p
-xcpad1n a1n vss cap_cmim w=10.76u l=10.76u
-xls1n a1n f1n ls_ind l=689.6p
-xlf1n f1n vcc ls_ind l=177.3p
-xcs1n f1n g1n cap_cmim w=6.455u l=6.455u
-xbps1n g1n vss cparasitic c=1.01f
-xlb1n g1n i2n ls_ind l=51.62p
+xcpad1p a1p vss cap_cmim w=9.8u l=9.8u
+xls1p a1p f1p ls_ind l=866p
+xlf1p f1p vcc ls_ind l=192p
+xcs1p f1p g1p cap_cmim w=6.3u l=6.3u
+xbps1p g1p vss cparasitic c=0.977f
+xlb1p g1p i2p ls_ind l=42p
+xcpad1n a1n vss cap_cmim w=9.8u l=9.8u
+xls1n a1n f1n ls_ind l=866p
+xlf1n f1n vcc ls_ind l=192p
+xcs1n f1n g1n cap_cmim w=6.3u l=6.3u
+xbps1n g1n vss cparasitic c=0.977f
+xlb1n g1n i2n ls_ind l=42p
 
 * middle cascode
 xs2 b2p b2n e2 c2p c2n vcb2 ibias2 gb2 vcc vss ls_stage2
@@ -68,48 +68,55 @@ xllc2n c2n a2n ls_ind l=5p
 xlgb2 gb2 vss ls_ind l=8p
 
 * interstage 2
-xcpad2p a2p vss cap_cmim w=6.055u l=6.055u
-xls2p a2p f2p ls_ind l=187.7p
-xlf2p f2p vcc ls_ind l=151.1p
-xcs2p f2p g2p cap_cmim w=15.95u l=15.95u
-xbps2p g2p vss cparasitic c=3.57f
-xlb2p g2p i3p ls_ind l=88.23p
-xcpad2n a2n vss cap_cmim w=6.055u l=6.055u
-xls2n a2n f2n ls_ind l=187.7p
-xlf2n f2n vcc ls_ind l=151.1p
-xcs2n f2n g2n cap_cmim w=15.95u l=15.95u
-xbps2n g2n vss cparasitic c=3.57f
-xlb2n g2n i3n ls_ind l=88.23p
+xcpad2p a2p vss cap_cmim w=6.3u l=6.3u
+xls2p a2p f2p ls_ind l=176p
+xlf2p f2p vcc ls_ind l=127p
+xcs2p f2p g2p cap_cmim w=22.75u l=22.75u
+xbps2p g2p vss cparasitic c=6.2f
+xlb2p g2p i3p ls_ind l=52p
+xcpad2n a2n vss cap_cmim w=6.3u l=6.3u
+xls2n a2n f2n ls_ind l=176p
+xlf2n f2n vcc ls_ind l=127p
+xcs2n f2n g2n cap_cmim w=22.75u l=22.75u
+xbps2n g2n vss cparasitic c=6.2f
+xlb2n g2n i3n ls_ind l=52p
 
 * output cascode
 xs3 b3p b3n e3 c3p c3n vcb3 ibias3 gb3 vcc vss ls_stage3
-xlt3 l3 vss ls_ind l=135p
+xlt3 l3 vss ls_ind l=129p
 
 * unextracted leads of stage 3
-xllb3p i3p b3p ls_ind l=8p
-xllb3n i3n b3n ls_ind l=8p
-xllt3 e3 l3 ls_ind l=5p
-xllc3p c3p a3p ls_ind l=10p
-xllc3n c3n a3n ls_ind l=10p
-xlgb3 gb3 vss ls_ind l=10p
+* base: two 12.5 um branches, 1.5 um wide, 3.9 pH together, 27 um of Metal2 2.0 um wide with
+* Metal3 beside it, 19.5 pH, and a 5.4 um jog to the port, 2.6 pH
+xllb3p i3p b3p ls_ind l=26p
+xllb3n i3n b3n ls_ind l=26p
+* emitters: the Metal3 lead 21.4 x 6.0 um from the emitter sheet, 10.6 pH, taken off the tail's 140 pH
+xllt3 e3 l3 ls_ind l=11p
+* collector: two 45 um TopMetal2 branches, 2.0 um wide, 31 pH each, in parallel, and a 3.8 um stub
+xllc3p c3p a3p ls_ind l=17p
+xllc3n c3n a3n ls_ind l=17p
+* bypass return: from the farthest plate 22 um across the Metal5 sheet (13 um to 42.6 um wide) to
+* the field, 5 pH to 8 pH, then two TopMetal2 exits in parallel, 22 x 10.3 um (8.4 pH) north-west and
+* 35 x 12 um (15 pH) south-east, 5.4 pH
+xlgb3 gb3 vss ls_ind l=13p
 
 * output network
-* The two feed inductors meet at v3, which reaches vcc through a small L with a
-* 6 ohm rsil across it. Differential signals see a virtual ground there, while common
+* The two feed inductors meet at v3, which reaches vcc through 124 pH with an
+* 8 ohm rsil across it. Differential signals see a virtual ground there, while common
 * mode is damped, which keeps the common-mode output resistance of the CB pair positive
 * near 50 GHz against the inductance of the bypass return.
-xlcm v3 vcc ls_ind l=54.12p
-xrcm v3 vcc vss rsil w=10u l=7.729u
-xcpad3p a3p vss cap_cmim w=3.706u l=3.706u
-xlf3p a3p v3 ls_ind l=177.6p
-xcop a3p op cap_cmim w=9u l=9u
-xbpop op vss cparasitic c=1.57f
-xlop op outp ls_ind l=45.34p
-xcpad3n a3n vss cap_cmim w=3.706u l=3.706u
-xlf3n a3n v3 ls_ind l=177.6p
-xcon a3n on cap_cmim w=9u l=9u
-xbpon on vss cparasitic c=1.57f
-xlon on outn ls_ind l=45.34p
+xlcm v3 vcc ls_ind l=124p
+xrcm v3 vcc vss rsil w=10u l=9.9u
+xcpad3p a3p vss cap_cmim w=4.2u l=4.2u
+xlf3p a3p v3 ls_ind l=177p
+xcop a3p op cap_cmim w=12.05u l=12.05u
+xbpop op vss cparasitic c=2.36f
+xlop op outp ls_ind l=17.5p
+xcpad3n a3n vss cap_cmim w=4.2u l=4.2u
+xlf3n a3n v3 ls_ind l=177p
+xcon a3n on cap_cmim w=12.05u l=12.05u
+xbpon on vss cparasitic c=2.36f
+xlon on outn ls_ind l=17.5p
 
 * bias
 * icb runs from xref to xcb.

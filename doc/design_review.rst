@@ -112,3 +112,67 @@ the run that now covers it.
        resistor, so icb times an rsil resistor in ls_cbbias is flat.
      - func's DC stack at every corner; cb_base. icb times rsil stays within 0.405 V to 0.416 V over the
        corners in a DC run of ls_ref alone.
+   * - S1
+     - The chain peaked 34 dB near 48 GHz at tt (36 dB near 50 GHz at ff_cold), 8 dB above the in-band
+       gain, so the 40 GHz edge sat on the slope of that peak and any added capacitance pulled it into
+       the band. Ripple was 2.2 dB to 2.3 dB at the three extreme corners.
+     - Costs flatness margin after extraction
+     - The stagger was re-centred on the whole chain at the four corners, first on the schematic and
+       then on the extracted core, with the out-of-band peak held within 3 dB of the in-band maximum.
+     - flatness and gain_band at every corner, extracted; sp prints s21_peak_db and s21_peak_ghz.
+   * - S2
+     - At 2.8 V and 125 C the stage-3 CB bases moved 81 mV at the ff corner. The collector swung from
+       0.58 V to 5.35 V, so the CB saturated at the trough and avalanched at the peak, and the
+       even-harmonic base current flowed through the bypass return.
+     - Blocks the CB-base requirement hot
+     - The output series capacitor was enlarged (7.3 um to 10.5 um), which lowers the load at the
+       stage-3 collectors and the swing there, and the drawn bypass returns were kept short.
+     - cb_base_hot (cbbase at 2.8 V and 125 C, every corner); cb_base.
+   * - S3
+     - Each npn13G2 instance draws its own area with a 10 % sigma whatever its Nx, so Nx 1 mirror
+       references and the Nx 1 to Nx 8 reference core moved every stage current.
+     - Costs gain margin under mismatch
+     - Two reference instances a stage mirror (the ratio halves and ibias doubles), and a
+       2 x Nx 1 against 8 x Nx 2 reference core.
+     - gain_band_mismatch_ss_hot (20 samples at ss_hot) and gain_band_mismatch.
+   * - S4
+     - Sdd22 is -1 dB to -2 dB across the band, so the gain into a real next stage differs from the
+       100 ohm figure.
+     - Minor, beyond the specification
+     - Stated in the datasheet; no row.
+     - sp prints s22_max_db.
+   * - S5
+     - cb_base rose about 4 mV for each pH of stage-3 bypass return, and C-only extraction keeps
+       whatever the schematic assumed for it.
+     - Blocks cb_base after drawing
+     - Each return is drawn to a gndb field apart from vss, its inductance is estimated from the
+       drawn geometry beside xlgb1 to xlgb3 in ls_amp.spice, and the design is checked with every
+       such estimate halved and doubled.
+     - make returns, recorded in doc/design_notes.md; cb_base and cb_base_hot, extracted.
+   * - S6
+     - A tie between the CB bases whose leads run 15 um to the axis has 4 pH to 9 pH a side, which
+       makes it useless at 96 GHz.
+     - Costs cb_base margin after drawing
+     - The CB base straps face each other across the axis and meet the tie through short, wide
+       Metal1 fills (3 um), in every stage.
+     - cb_base and cb_base_hot, extracted.
+   * - S7
+     - The drawn collector nets add capacitance that moves the output network about 0.3 GHz a fF.
+     - Costs flatness margin
+     - The networks were retuned on the extracted cells at every corner; the top-level wire loads now
+       stand only for the undrawn leads from the core's edge to each inductor.
+     - flatness and gain_band at every corner, extracted.
+   * - S8
+     - The stage-1 emitter lead is not extracted and adds to Le, and the input DC block's bottom plate
+       (about 11 fF) was missing from the kit's cap_cmim model.
+     - Blocks input_match at ff_cold
+     - The drawn emitter lead (about 5 pH) is taken off Le, and every series cap_cmim at the top level
+       carries its bottom-plate load.
+     - input_match at every corner, extracted.
+   * - S9
+     - The long rsil resistors of ls_cbbias must be bent, and the kit's model adds about 0.73 um a bend.
+     - Costs cb_base margin
+     - Each bent resistor carries its drawn l and b. The kit's PCell draws separate stripes joined by
+       Metal1, which simulate about 0.6 um longer a joint than the model's bend, so the ratioed
+       resistors use long stripes (107 um) and move by under 0.5 %.
+     - func's DC stack and cb_base, extracted; the ls_cbbias configuration's cb_offset row.

@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from ls_core import LAYERS, label
+from ls_core import LAYERS, TEXT, label
 
 GRID = 0.005
 # TopMetal2 and its cut, which the shared layer table leaves out
@@ -268,13 +268,12 @@ def base_cross(top):
 
     # bp north and bn south, each from the centre of its X
     top.rect("Metal2", -1.0, -0.75, 1.0, EDGE)
-    top.rect("Metal3", -1.0, ROW + 6.5, 1.0, EDGE)
-    top.vias("Via2", -0.94, ROW + 6.56, 0.94, EDGE - 2.3)
-    # the bp pad steps west to clear the cp port, which sits where the cp branches are equal
-    top.stack("Metal2", "TopMetal1", -4.4, EDGE - 2.0, -2.4, EDGE)
-    top.rect("Metal2", -4.4, EDGE - 2.0, 1.0, EDGE)
-    top.rect("Metal3", -4.4, EDGE - 2.0, 1.0, EDGE)
-    top.label("TopMetal1", "bp", -3.4, EDGE - 1.0)
+    top.rect("Metal3", -1.0, ROW + 6.5, 1.0, EDGE - 2.0)
+    top.vias("Via2", -0.94, ROW + 6.56, 0.94, EDGE - 2.06)
+    # The bp pad steps east past the cp port, because the gndb exit takes the edge west of it.
+    top.stack("Metal2", "TopMetal1", 4.0, EDGE - 2.0, 6.0, EDGE)
+    top.rect("Metal2", -1.0, EDGE - 2.0, 6.0, EDGE)
+    top.label("TopMetal1", "bp", 5.0, EDGE - 1.0)
     top.rect("Metal1", -1.0, -(ROW + 5.0), 1.0, 0.75)
     top.vias("Via1", -0.9, -(ROW + 4.9), 0.9, -(ROW + 4.0))
     top.rect("Metal2", -1.0, -EDGE, 1.0, -(ROW + 4.0))
@@ -285,34 +284,45 @@ def base_cross(top):
 
 
 def collectors(top):
-    """cp joins the north-west and south-east CBs, cn the other two, on TopMetal2 at equal lengths."""
+    """cp joins the north-west and south-east CBs, cn the other two, at equal lengths.
+
+    Each net passes under one gndb exit on TopMetal1 along the cell edge, away from the plates."""
     pad = ROW + 2.09
     rise = LANE - (pad + 1.0)
     half, diagonal = 1.0, 1.42
+    # both branches of a net add the same leg from the lane to the edge track, so the port stays put
+    track = EDGE - 1.0
 
     # cp to the north lane
     west, east = RISERS["p1"][0], -RISERS["p2"][0]
     west = [(west, pad), (west, pad + 1.0), (west + rise, LANE)]
     east = [(east, -pad), (east, -pad + 1.0), (east - (LANE + pad - 1.0), LANE)]
     port = equal_port(west, east)
-    top.route("TopMetal2", west + [(port, LANE)], half, diagonal)
+    drop = GNDB_NORTH[0] - 3.0
+    top.route("TopMetal2", west + [(drop, LANE), (drop, EDGE)], half, diagonal)
+    top.rect("TopMetal1", drop - 1.0, LANE - 1.0, drop + 1.0, EDGE)
+    top.vias("TopVia2", drop - 0.5, LANE - 0.5, drop + 0.5, EDGE - 0.5)
+    top.rect("TopMetal1", drop - 1.0, track - 1.0, port + 1.0, EDGE)
     top.route("TopMetal2", east + [(port, LANE), (port, EDGE)], half, diagonal)
-    top.rect("TopMetal1", port - 1.0, EDGE - 2.0, port + 1.0, EDGE)
-    top.vias("TopVia2", port - 0.5, EDGE - 1.5, port + 0.5, EDGE - 0.5)
-    top.label("TopMetal1", "cp", port, EDGE - 1.0)
+    top.rect("TopMetal1", port - 1.0, LANE - 1.0, port + 1.0, EDGE)
+    top.vias("TopVia2", port - 0.5, LANE - 0.5, port + 0.5, EDGE - 0.5)
+    top.label("TopMetal1", "cp", port, track)
 
     # cn to the south lane
-    # The north-east branch drops past the cp pad before it turns.
+    # The north-east branch drops along the east end, clear of the plates.
     west, east = RISERS["n1"][0], -RISERS["n2"][0]
-    drop = 9.3
     west = [(west, -pad), (west, -pad - 1.0), (west + rise, -LANE)]
-    east = [(east, pad), (east, -drop), (east - (LANE - drop), -LANE)]
+    east = [(east, pad), (east, -LANE)]
     port = equal_port(west, east)
-    top.route("TopMetal2", west + [(port, -LANE)], half, diagonal)
-    top.route("TopMetal2", east + [(port, -LANE), (port, -EDGE)], half, diagonal)
-    top.rect("TopMetal1", port - 1.0, -EDGE, port + 1.0, -EDGE + 2.0)
-    top.vias("TopVia2", port - 0.5, -EDGE + 0.5, port + 0.5, -EDGE + 1.5)
-    top.label("TopMetal1", "cn", port, -EDGE + 1.0)
+    drop = east[0][0]
+    top.route("TopMetal2", west + [(port, -LANE), (port, -EDGE)], half, diagonal)
+    top.route("TopMetal2", [(drop, pad), (drop, -EDGE)], half, diagonal)
+    top.rect("TopMetal1", drop - 1.0, -EDGE, drop + 1.0, -LANE + 1.0)
+    top.vias("TopVia2", drop - 0.5, -EDGE + 0.5, drop + 0.5, -LANE + 0.5)
+    top.rect("TopMetal1", port - 1.0, -EDGE, drop + 1.0, -track + 1.0)
+    top.rect("TopMetal1", port - 1.0, -EDGE, port + 1.0, -LANE + 1.0)
+    top.vias("TopVia2", port - 0.5, -EDGE + 0.5, port + 0.5, -LANE + 0.5)
+    top.label("TopMetal1", "cn", port, -track)
 
 
 def run(points):
@@ -393,7 +403,30 @@ def plates(kit, top, sizes):
     reach = FIELD_GAP / 2 + 0.2 - 1.64
     top.rect("TopMetal1", -reach, south + 0.2, reach, north - 0.2)
     top.vias("TopVia1", -reach + 0.42, south + 0.62, reach - 0.42, north - 0.62)
-    top.label("TopMetal1", "gndb", 0.0, 0.0)
+    gndb_field(top, reach)
+
+
+# gndb exits on TopMetal2 as (west, east) at the north and south edges
+GNDB_NORTH = (-12.5, -2.2)
+GNDB_SOUTH = (17.4, 29.8)
+# The field keeps 6 um from the cp branch that crosses the n plates, on the line x + y = this.
+GNDB_DIAGONAL = 17.0
+GNDB_SOUTH_LANE = -16.2
+GNDB_WAIST = (-6.0, 8.0)
+
+
+def gndb_field(top, reach):
+    """TopMetal2 over the strip, stitched to it along its length, out to one exit on each port edge."""
+    west, east = GNDB_NORTH
+    low, high = GNDB_SOUTH
+    waist, shoulder = GNDB_WAIST
+    top.polygon("TopMetal2", [
+        (west, EDGE), (east, EDGE), (east, GNDB_DIAGONAL - east), (high, GNDB_DIAGONAL - high),
+        (high, -EDGE), (low, -EDGE), (low, GNDB_SOUTH_LANE), (waist, GNDB_SOUTH_LANE),
+        (waist, shoulder), (west, shoulder)])
+    top.vias("TopVia2", -reach + 0.5, GNDB_SOUTH_LANE + 0.5, reach - 0.5, GNDB_DIAGONAL - reach - 0.5)
+    for x, y in (((west + east) / 2, EDGE - 1.0), ((low + high) / 2, -EDGE + 1.0)):
+        top.cell.add(gdstk.Label("gndb", top.point(x, y), layer=LAYERS["TopMetal2"], texttype=TEXT))
 
 
 # DC lines on Metal2 under the plates, as (low, high) in y, mirrored below the axis

@@ -30,6 +30,15 @@ def limits(paths):
     return rows
 
 
+def drawn_cells(config):
+    """Cells of the configuration that are simulated from a layout."""
+    settings = tomllib.loads(Path(config).read_text())
+    library = settings.get("library", {})
+    own = {cell["name"]: cell for cell in settings.get("cell", [])}
+    return [name for name in library.get("cells", [])
+            if own.get(name, {}).get("layout", library.get("layout", ""))]
+
+
 def read_values(path):
     values = {}
     with open(path, newline="") as handle:
@@ -65,15 +74,26 @@ def status(row, measured):
     return "missed" if low or high else "met"
 
 
-def table(limit_rows, values):
-    lines = ["| row | figure | limit | " + " | ".join(CORNERS) + " | status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+def netlist(row, measured, drawn):
+    """Whether the row's figures came from the extracted core or from schematics alone."""
+    kinds = {record["netlist"] for entries in measured.values() for _, record in entries}
+    if not kinds:
+        return ""
+    if row["figure"].split(".")[0] == "model":
+        return "model"
+    return "extracted core" if drawn else "schematic"
+
+
+def table(limit_rows, values, drawn):
+    lines = ["| row | figure | limit | netlist | " + " | ".join(CORNERS) + " | status |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, row in limit_rows.items():
         measured = values.get(name, {})
         cells = [cell(measured.get(corner, []), row["lower_is_worse"]) for corner in CORNERS]
         label = name + (" (stretch)" if row["stretch"] else "")
         limit = f"{row['bound']} {row['unit']}".strip()
-        lines.append(f"| {label} | {row['figure']} | {limit} | " + " | ".join(cells) + f" | {status(row, measured)} |")
+        lines.append(f"| {label} | {row['figure']} | {limit} | {netlist(row, measured, drawn)} | "
+                     + " | ".join(cells) + f" | {status(row, measured)} |")
     return "\n".join(lines)
 
 
@@ -88,12 +108,13 @@ def main():
 
     limit_rows = limits(args.limits)
     values = read_values(args.values)
-    netlists = {record["netlist"] for corners in values.values() for entries in corners.values()
-                for _, record in entries}
-    text = (f"Results of {args.run}, from the {', '.join(sorted(netlists))} netlist. "
+    drawn = drawn_cells(args.limits[-1])
+    source = (f"the extracted layouts of {', '.join(drawn)} (Magic's extraction with fingers and stripes "
+              "merged by layout/reduce.py), with every other block from its schematic") if drawn else "the schematics"
+    text = (f"Results of {args.run}, from {source}. "
             "Where a row runs several times at a corner (ramps, mismatch samples), the worst value is shown. "
-            "cb_base runs at each corner's process at 2.8 V and -40 C.\n\n"
-            + table(limit_rows, values))
+            "cb_base runs at each corner's process at 2.8 V and -40 C, cb_base_hot at 2.8 V and 125 C.\n\n"
+            + table(limit_rows, values, drawn))
 
     if not args.readme:
         print(text)

@@ -26,10 +26,27 @@ every current and raises it with temperature so that gm holds.
 | vss | ground and substrate |
 
 The top level is cells/ls_amp.spice. It holds the networks, the lumped inductors (cells/ls_ind.spice, a Q
-of 15 at 32 GHz), the estimated wire loads and return inductances, and the five leaf cells: ls_stage1,
-ls_stage2 and ls_stage3 (the cascodes with their mirrors and CB-base bypass), ls_ref (the reference) and
-ls_cbbias (the followers). doc/design_notes.md records the design and its failures, doc/design_review.rst
-the review of the plan, and doc/hbt_tables.md the device tables that the sizes come from.
+of 15 at 32 GHz), the wire loads of the undrawn leads, the estimated lead and return inductances of the
+drawn core, and the five leaf cells: ls_stage1, ls_stage2 and ls_stage3 (the cascodes with their mirrors
+and CB-base bypass), ls_ref (the reference) and ls_cbbias (the followers). doc/design_notes.md records the
+design and its failures, doc/design_review.rst the review of the plan, and doc/hbt_tables.md the device
+tables that the sizes come from.
+
+## Layout
+
+layout/ls_core.py draws the four core cells from the kit's PCells (gdstk, with the PCells made through
+KLayout's Python), one function a cell, with explicit placement and wiring. The reference and the
+inductors stay schematic. Each cell has its own configuration of kind analog (signoff/CELL.toml) with a
+row on that cell alone, zero DRC errors in the kit's KLayout deck and an LVS match in netgen. The main
+configuration simulates the core from Magic's extraction, in which layout/reduce.py merges the gate
+fingers and resistor stripes back into the schematic's devices and keeps every capacitor. Extraction
+gives capacitance only, so each lead and return inductance of the core is estimated from the drawn
+geometry beside its element in ls_amp.spice.
+
+<!-- area begin -->
+<!-- area end -->
+
+![The four core cells](doc/layout.png)
 
 ## Results
 
@@ -59,8 +76,9 @@ Results of signoff run signoff/lagoon_stagger.toml of 2026-12-20 on the cells of
 | kick_decay | func.kick_ratio_max | at most 0.1 | 0.0073 | 0.0112 | 0.0038 | 0.0009 | met |
 <!-- results end -->
 
-Every figure above is from transistor-level schematic simulation. Nothing is drawn or extracted yet, and
-the gain model does not exist yet, so model_gain is not measured. signoff/pending lists each open item.
+Every figure above is from transistor-level simulation with the four core cells extracted from their
+drawn layouts and ls_ref as a schematic. The gain model does not exist yet, so model_gain is not
+measured. signoff/pending lists each open item.
 
 ## Set-up
 
@@ -68,12 +86,16 @@ On a fresh machine of the project's kind (ngspice, the IHP SG13G2 PDK under `$PD
 the PATH), two commands do everything:
 
 ```
-make          # installs requirements.txt, then the amplifier at tt: sp and func, with a results table
-make test     # pytest on the measurement code, then signoff run on every configuration in signoff/
+make          # installs requirements.txt, draws and extracts the core, then the amplifier at tt: sp and func
+make test     # pytest, then the core drawn and extracted, and signoff run on every configuration in signoff/
 ```
 
-`make tables` regenerates doc/hbt_tables.md from the kit, and `make cbsweep` runs the reversed CB base
-current sweep.
+Other targets, outside CI: `make layout` draws the core into build/gds/ and writes its reduced
+extraction to build/reduced/, `make tables` regenerates doc/hbt_tables.md from the kit, `make cbsweep`
+runs the reversed CB base current sweep, `make returns` reruns cbbase and sp with every estimated lead
+and return inductance at half, once and twice its value, and `make crossed` runs each block's shortest
+bench at the crossed corners of sweeps/crossed_corners.toml. The results of the last three are kept in
+doc/design_notes.md. `python3 tools/layout_png.py` redraws doc/layout.png from build/gds/.
 
 ## Sign-off
 

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that went in.
-All figures are from schematic ngspice runs with the SG13G2 models, at the corner named.
+Each entry is a failure met while the design was built, with its cause and the fix that went in.
+Figures up to the section on the drawn core are from schematic ngspice runs with the SG13G2 models, at
+the corner named. Later figures say whether they come from the schematic or the extracted core.
 
 ## Stages and networks
 
@@ -98,6 +99,56 @@ over a resistor of another kind: rhigh for the pull-up bias (rises about 1.26 ti
 the pull-down sinks (nearly flat). These are the only resistors outside ls_ref that are not rsil, and
 each carries its reason in the netlist. A port carrying a copy of the reference current would let them
 go back to rsil.
+
+## Margins and the drawn core
+
+**CB bases moved 81 mV hot.** cbbase at 2.8 V and 125 C with ff_cold's process read 80.7 mV (schematic).
+Stage 3's collectors swung from 0.58 V to 5.35 V at 0 dBm in, so each CB saturated at the trough and
+avalanched at the peak, and the pair's even-harmonic base current (28 mV at 64 GHz and 32 mV at 128 GHz
+on the bases) flowed through the 10 pH bypass return. More bypass plates and less damping changed
+nothing, because the return's reactance dominates above the plates' resonance near 29 GHz. The fix is at
+the swing: the output series capacitor went from 7.3 um to 9 um and then 10.5 um, which lowers the load
+at the collectors from about 125 ohm to about 80 ohm. Stage 3 then read 34 mV at 9 um (schematic, short
+run). Stage 1, overdriven by the 0 dBm input, read 49 mV with a 15 pH return and 35 mV with 7.5 pH, so
+its drawn return (a Metal5 sheet under the plates, about 8 pH) is what holds it.
+
+**Mismatch moved every CB base at once.** At ss_hot the 20 fixed-seed samples spread from 16.1 dB to
+19.2 dB (schematic, before the networks were retuned). In the worst sample (seed 7) all three vcb fell
+55 mV to 60 mV, which left stage 3's CE at 0.43 V. Switching off mismatch in ls_ref alone removed the
+shift: icb, and so the CB offset, follows the area draws of the reference core and the PMOS mirrors of
+ls_ref. The Nx 1 mirror references of the stages are now two instances each (the ratios are 1:5 and 1:7
+and ibias doubles), and the reference core is 2 x Nx 1 against 8 x Nx 2.
+
+**The reference fell 5.6 % after its core was split.** At the lower densities the emitter resistance adds
+less to delta VBE, so stage 3 ran at 13.2 mA instead of 13.9 mA at tt. R1 was shortened from 0.845 um to
+0.80 um.
+
+**Extracted runs were ten to twenty times slower.** Magic writes every gate finger and every rsil stripe
+as its own device, so ls_cbbias came out with 120 PMOS fingers and the stage cells with about 150 rsil
+stripes, all of them compiled models. One sp run took 30 s instead of 1.4 s, and one cbbase run 30 min.
+The configuration now uses KLU (the noise deck goes back to the Sparse solver, because KLU gives wrong
+.noise results), and layout/reduce.py merges the fingers and stripes of Magic's netlist back into the
+schematic's devices, keeping every capacitor, for the main configuration. A cbbase run now takes 4 min.
+The four cells' own configurations still simulate Magic's netlist as it is.
+
+**The kit's bent rsil is drawn as separate stripes.** The PCell's segments are stripes joined by Metal1
+through their contact heads, not poly bends, so each joint simulates about 0.6 um longer than the
+model's bend. The ratioed resistors of ls_cbbias use stripes of about 107 um, which keeps the error
+under 0.5 %. layout/reduce.py folds the heads into the merged resistor's length, so its resistance
+equals that of the stripes in series (0.05 % for three 10 um stripes).
+
+**Stage 3's first layout hid tens of pH.** The p and n CE emitters of a row were 34 um apart, the far CE
+base was fed through 66 um of 0.5 um metal (about 70 pH and 14 ohm), and the twelve plates sat in a row
+on an 85 um Metal5 sheet (about 25 pH of return). C-only extraction sees none of it. Stage 3 is now two
+stage-2 units, mirrored and cross-coupled: the four emitters share one sheet with p and n 9.6 um apart,
+the bases cross in an X at the centre, the plates sit 4 x 3 over the quad, and each CB pair is tied at
+its end of the axis. Its collectors now carry 17 fF to 18 fF each, above the 6 fF budget, which the
+output network absorbs.
+
+**Common-mode reflection above 1 with a long stage-3 return.** With the stage-3 return at 30 pH,
+|Scc22| reached 1.057 near 45 GHz at ss_hot (extracted core). It stays at or below 0.983 up to 20 pH. The
+return is therefore drawn to leave the plate sheet on a short, wide path, and its estimate sits beside
+xlgb3 in ls_amp.spice.
 
 ## Pull-down sizing
 
