@@ -6,8 +6,8 @@ import gdstk
 
 from ls_core import LAYERS, label, place, rect
 
-# Device sizes as in the schematics. The CB bypass (plate count and size, damping resistor) may
-# still change there. Bent resistors are (w, l per segment, bends), with l as the PCell draws it.
+# Device sizes as in the schematics. Bent resistors are (w, l per segment, bends), with l as the
+# PCell draws it.
 SIZES = {
     "ls_stage1": {
         "plates_a_side": 4, "plate": 13.0, "damp": (10.0, 3.1), "tie": (20.0, 1.0), "cb_feed": (2.0, 6.0),

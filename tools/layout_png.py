@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the four core cells side by side into one small PNG with KLayout's layout view."""
+"""Draw the four core cells side by side (ls_stage1, ls_stage2, ls_stage3, ls_cbbias) into one small PNG."""
 
 import argparse
 import os
@@ -35,12 +35,10 @@ def main():
         cell.copy_tree(source.cell(name))
         box = cell.dbbox()
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        top.shapes(layout.layer(63, 0)).insert(db.DText(name, db.DTrans(x + box.width() / 2, box.height() + 8)))
         x += box.width() + GAP
 
     lyp = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     view = lay.LayoutView()
-    view.load_layout_from(layout) if hasattr(view, "load_layout_from") else None
     index = view.create_layout(True)
     view.cellview(index).layout().assign(layout)
     view.cellview(index).cell = view.cellview(index).layout().top_cell()
@@ -48,7 +46,8 @@ def main():
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    # at this size every text, the PCells' annotations included, is only clutter
+    view.set_config("text-visible", "false")
     view.zoom_fit()
     box = top.dbbox()
     height = max(200, int(args.width * box.height() / box.width()) + 40)

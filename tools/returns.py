@@ -55,8 +55,10 @@ def prepare(folder, factor):
             shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
         else:
             shutil.copy(source, folder / name)
-    if (ROOT / "build" / "gds").is_dir():
-        shutil.copytree(ROOT / "build" / "gds", folder / "build" / "gds")
+    for built in ("gds", "reduced"):
+        if not (ROOT / "build" / built).is_dir():
+            raise SystemExit(f"returns: build/{built} is missing; run make layout first")
+        shutil.copytree(ROOT / "build" / built, folder / "build" / built)
     (folder / AMP).write_text(scaled((ROOT / AMP).read_text(), factor))
 
 
@@ -67,9 +69,11 @@ def simulate(folder, bench, corner, at):
     command += [item for setting in at for item in ("--at", setting)]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
-    if result.returncode or not lines:
+    if not lines:
         return f"{bench} {corner} {' '.join(at)}: run failed: {(result.stdout + result.stderr).strip()[-300:]}"
-    return lines[0]
+    missed = sorted({line.split(",")[0][4:] for line in result.stdout.splitlines()
+                     if line.startswith("row ") and ", missed" in line})
+    return lines[0] + (f" (missed: {', '.join(missed)})" if missed else "")
 
 
 def main():

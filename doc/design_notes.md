@@ -142,13 +142,43 @@ base was fed through 66 um of 0.5 um metal (about 70 pH and 14 ohm), and the twe
 on an 85 um Metal5 sheet (about 25 pH of return). C-only extraction sees none of it. Stage 3 is now two
 stage-2 units, mirrored and cross-coupled: the four emitters share one sheet with p and n 9.6 um apart,
 the bases cross in an X at the centre, the plates sit 4 x 3 over the quad, and each CB pair is tied at
-its end of the axis. Its collectors now carry 17 fF to 18 fF each, above the 6 fF budget, which the
+its end of the axis. Its collectors now carry 19 fF to 21 fF each, above the 6 fF budget, which the
 output network absorbs.
 
 **Common-mode reflection above 1 with a long stage-3 return.** With the stage-3 return at 30 pH,
 |Scc22| reached 1.057 near 45 GHz at ss_hot (extracted core). It stays at or below 0.983 up to 20 pH. The
-return is therefore drawn to leave the plate sheet on a short, wide path, and its estimate sits beside
-xlgb3 in ls_amp.spice.
+return is therefore drawn to leave the plate sheet on a short, wide path: the field between the p and n
+plate columns is stitched to TopMetal2 exits at the north-west and south-east edges, about 13 pH from the
+farthest plate in all, and that estimate sits beside xlgb3 in ls_amp.spice.
+
+**Stage 3's CB bases moved 57 mV hot with a 25 pH return.** With the networks of the schematic tuning on
+the extracted core, cb_base_hot at ff_cold read 45.3 mV at a 10 pH stage-3 return and 57.4 mV at 25 pH.
+An output series capacitor of 12 um instead of 10.5 um lowered the collector swing again (39.7 mV at
+10 pH, 0.4 dB less gain at tt), and the networks were then retuned around it at every corner.
+
+**The extracted supply ramp would not finish.** func with the reduced core ran past signoff's 30 minute
+limit at tt, where the schematic takes 4 minutes. Newton needed about 38 iterations a time point while
+the supply ramped from zero, against 3 for the schematic, and the stall came from KLU's pivoting (the same
+netlist with the Sparse solver runs the first 0.25 us in 453 iterations). func and startup, the two decks
+that ramp the supply, now select the Sparse solver; func then takes 4.5 minutes.
+
+## Lead and return estimates at half and twice their value
+
+Extraction gives capacitance only, so every lead and return inductance of the core is an estimate in
+ls_amp.spice (xllb, xllc, xlle, xllt and xlgb, 19 elements). `make returns` reruns cbbase at ff_cold's
+process and 2.8 V, and sp at tt, with all of them scaled together (run of 2026-12-20, extracted core).
+
+| estimates | cbbase, -40 C (mV) | cbbase, 125 C (mV) | sp at tt: s21_min, ripple (dB) | k_min, cm_gain_max (dB) |
+|---|---|---|---|---|
+| half | 22.6 | 28.3 | 24.02, 2.44 | 6.9e4, -12.3 |
+| as estimated | 32.3 | 43.4 | 24.47, 1.56 | 9.7e4, -12.7 |
+| twice | 37.3 | 57.5 | 24.83, 1.61 | 1.4e5, -13.2 |
+
+The locked cb_base row (-40 C) holds with every estimate doubled. cb_base_hot does not: at twice the
+estimates the stage-3 bases move 57.5 mV at 125 C, over its 50 mV. The stage-3 return (13 pH, 26 pH
+doubled) sets it, so the design holds cb_base_hot only while the drawn return is within about 1.4 times
+its estimate. This failure stands until the stage-3 return is drawn shorter or the collector swing is
+lowered further. sp at tt keeps every row at half and twice the estimates.
 
 ## Pull-down sizing
 
@@ -170,43 +200,44 @@ are somewhat optimistic there.
 
 ## DC stack at the corners
 
-func prints the stack after the supply ramp has settled (signoff run of 2026-12-20, schematic). Currents
-are per side, from the collector-feed inductors, and each voltage is the lower side's.
+func prints the stack after the supply ramp has settled (signoff run of 2026-12-20, extracted core and
+schematic ls_ref). Currents are per side, from the collector-feed inductors, and each voltage is the
+lower side's.
 
 | corner | pdc (mW) | stage 1 (mA) | stage 2 (mA) | stage 3 (mA) | VCE CE1 / CE2 / CE3 (V) | VCE CB1 / CB2 / CB3 (V) |
 |---|---|---|---|---|---|---|
-| tt | 149.6 | 4.96 | 4.95 | 13.87 | 0.500 / 0.511 / 0.477 | 2.01 / 2.04 / 2.02 |
-| ss_hot | 192.5 | 7.16 | 7.19 | 20.53 | 0.453 / 0.464 / 0.409 | 1.82 / 1.86 / 1.83 |
-| ss_cold | 100.1 | 3.52 | 3.52 | 9.82 | 0.505 / 0.511 / 0.486 | 1.83 / 1.85 / 1.84 |
-| ff_cold | 124.2 | 3.53 | 3.56 | 9.74 | 0.540 / 0.551 / 0.526 | 2.20 / 2.21 / 2.20 |
+| tt | 153.2 | 4.91 | 4.89 | 13.71 | 0.500 / 0.511 / 0.477 | 1.99 / 2.04 / 2.00 |
+| ss_hot | 195.5 | 7.05 | 7.09 | 20.22 | 0.452 / 0.463 / 0.408 | 1.79 / 1.86 / 1.80 |
+| ss_cold | 101.8 | 3.44 | 3.44 | 9.61 | 0.506 / 0.511 / 0.487 | 1.82 / 1.85 / 1.83 |
+| ff_cold | 128.5 | 3.51 | 3.54 | 9.68 | 0.541 / 0.551 / 0.527 | 2.18 / 2.21 / 2.19 |
 
 ## Targets still missed
 
-These are design targets, tighter than the limits, that the first cut does not reach. Every limit row but
-model_gain is met (see the README).
+These are design targets, tighter than the limits, that the design does not reach yet. Every limit row
+but model_gain is met on the extracted core (see the README). The figures are from the signoff run of
+2026-12-20 (extracted core, schematic ls_ref) unless another run is named.
 
-- Stage 3's CE has 0.41 V at ss_hot, not 0.45 V. Its emitter sits 0.08 V up there, because Lt3 (140 pH,
-  1.9 ohm) carries both sides' 41 mA, while vcb3 assumes 0.04 V. Raising stage 3's offset was tried and
-  undone. At 0.64 V instead of 0.6 V (roff3 453 um long instead of 425 um), func gave 0.437 V at ss_hot
-  and 0.501 V at ss_cold, but cbbase at ff_cold rose from 45.2 mV to 51.3 mV, over the 50 mV limit,
-  because the higher CB base lets the CB saturate at the swing's trough. At 466 um the shunt
-  replica qsh3 was nearly starved at ss_cold (its VBE fell 39 mV, about a seventh of its current).
-  The fix belongs with Lt3, for example a return for each side, which the next revision can weigh
-  against common-mode gain.
+- Stage 3's CE has 0.41 V at ss_hot, not 0.45 V. Its emitter sits 0.08 V up there, because Lt3 carries
+  both sides' 40 mA, while vcb3 assumes 0.04 V. Raising stage 3's offset was tried on the first cut and
+  undone, because cbbase at ff_cold then rose over 50 mV as the CB saturated at the swing's trough. The
+  output load is lower now, so the CB has more room there, but the offset has not been tried again.
 - ls_cbbias draws 6.9 mA at tt against 4.5 mA, because the pull-downs that the hot reversed current
   needs take 4.8 mA.
-- The stage currents rise 1.45 times from tt to ss_hot instead of 1.3 times, because the mirrors' rsil
-  emitter resistors rise with temperature and the inductors' series resistance does not.
-- The chain peaks near 45 GHz to 50 GHz at 34 dB (tt), 8 dB above the band. No row covers it, but it
-  is where any oscillation would start.
-- Under mismatch the lowest in-band gain at tt spreads from 23.2 dB to 28.2 dB over the 20 fixed-seed
-  samples (make, schematic). The 17 dB target holds. The kit's mismatch card draws each npn13G2
-  instance's area with a 10 % sigma whatever its Nx, so every mirror ratio (an Nx 1 reference against an
-  Nx 10 or 2 x Nx 7 CE) and the Nx 1 to Nx 8 delta-VBE core move by about 14 %. Operating points at
-  seeds 1, 3, 6 and 20 put the reference sense voltage at 31.4, 34.7, 34.1 and 24.7 mV (32.5 mV without
-  mismatch). Splitting the mirror references and the core devices into several instances would average
-  these draws. That has not been done yet.
-- The noise figure (a stretch row) is 6.6 dB at ff_cold and 11.6 dB at ss_hot, against 8 dB.
+- The stage currents rise 1.44 times (stages 1 and 2) and 1.47 times (stage 3) from tt to ss_hot
+  instead of 1.3 times, because the mirrors' rsil emitter resistors rise with temperature and the
+  inductors' series resistance does not. Each stage cell's own mirror_ratio row shows the same spread.
+- Ripple is 2.20 dB at ss_hot against the 2.0 dB target, and 1.52 dB to 1.78 dB at the other corners.
+  The slow hot corner has a deeper mid-band dip than the others at every tuning that was tried.
+- cb_base_hot reads 43.4 mV at ff_cold against the 35 mV target. Stage 3 sets it, mostly at 64 GHz.
+- Under mismatch the lowest in-band gain at ss_hot falls to 17.05 dB over the 20 fixed-seed samples
+  (18.98 dB nominal), just above the 17 dB target. The largest shifts come through icb, whose area and
+  PMOS draws in ls_ref move every CB offset together.
+- The stage-3 collectors carry 19.3 fF and 20.5 fF in the extracted cell against a 6 fF budget, because
+  the two CB instances of a side sit at opposite corners of the cross-coupled quad and their equal
+  branches run about 45 um each. The output network absorbs it.
+- In ls_stage1 and ls_stage2 the CE and CB of a side sit side by side in one row rather than stacked,
+  which keeps the CE-to-CB link a short Metal2 jog and lets the collector leave the cell directly.
+- The noise figure (a stretch row) is 10.0 dB at ff_cold to 15.7 dB at ss_hot against 8 dB, worse than
+  the first cut's schematic (6.6 dB to 11.6 dB). The cause has not been traced yet.
 - The networks were tuned numerically on the whole chain at the four corners, not placed from the
-  closed-form poles of the four-reactance interstage. Interstage 1 peaks near 15 GHz, interstage 2 near
-  47 GHz and the output network near 36 GHz at tt, each 1 GHz to 3 GHz lower at ss_hot.
+  closed-form poles of the four-reactance interstage.
