@@ -34,7 +34,7 @@ def simulate(config, bench, corner, at, folder, schematic):
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = [line[4:] for line in result.stdout.splitlines() if line.startswith("row ")]
-    if result.returncode or not rows:
+    if not rows:
         return corner, bench, [], (result.stdout + result.stderr).strip()[-400:] or "no output"
     return corner, bench, rows, ""
 

@@ -162,6 +162,32 @@ the supply ramped from zero, against 3 for the schematic, and the stall came fro
 netlist with the Sparse solver runs the first 0.25 us in 453 iterations). func and startup, the two decks
 that ramp the supply, now select the Sparse solver; func then takes 4.5 minutes.
 
+## Crossed corners
+
+`make crossed` runs each block's shortest bench once at the crossings inside the specification's range
+(sweeps/crossed_corners.toml): sp for the stages and networks, startup with a 10 ns ramp for ls_ref,
+and cbbase at 2.8 V, -40 C and 125 C for ls_cbbias, on the extracted core (run of 2026-12-20). The
+locked corners stay as they are.
+
+| corner | process, supply, temperature, passives / HBTs | s21_min (dB) | ripple (dB) | s11_max (dB) | cm_gain (dB) | startup error (%) | cbbase -40 C / 125 C (mV) |
+|---|---|---|---|---|---|---|---|
+| fh_low | ff, 2.4 V, 125 C, bcs / bcs | 26.62 | 2.91 | -10.78 | -11.55 | 0.0001 | 32.3 / 43.4 |
+| fh_high | ff, 2.8 V, 125 C, bcs / bcs | 26.56 | 3.06 | -10.65 | -12.51 | 0.0001 | 32.3 / 43.4 |
+| sc_high | ss, 2.8 V, -40 C, wcs / wcs | 20.34 | 1.71 | -10.93 | -13.77 | 0.0002 | 27.9 / 22.0 |
+| hw_pb_hot | ss, 2.4 V, 125 C, bcs / wcs | 18.48 | 2.74 | -15.79 | -12.72 | 0 | 26.2 / 21.0 |
+| hw_pb_cold | ss, 2.4 V, -40 C, bcs / wcs | 20.27 | 0.89 | -11.68 | -14.57 | 0.0001 | 26.2 / 21.0 |
+| hb_pw_cold | ff, 2.8 V, -40 C, wcs / bcs | 26.63 | 1.45 | -8.60 | -12.72 | 0.0002 | 35.1 / 48.2 |
+| hb_pw_hot | ff, 2.4 V, 125 C, wcs / bcs | 27.18 | 2.89 | -10.55 | -10.75 | 0 | 35.1 / 48.2 |
+
+K stays above 4e4 and |delta| at 0.741 at every crossing. cbbase fixes the supply and temperature, so
+each pair of crossings that differ only there reads alike.
+
+One crossing misses a row. At fast devices, 2.8 V and 125 C the ripple is 3.06 dB against 3 dB,
+because the gain at 24 GHz rises above the rest of the band there. The networks were tuned at the four
+locked corners only. The case is kept as the project's row flatness_fast_hot (ff_cold's process at
+2.8 V and 125 C) and stands in signoff/pending with its figure. The fast-HBT, slow-passive crossing hot
+reads 48.2 mV on cb_base_hot, 1.8 mV inside its limit.
+
 ## Lead and return estimates at half and twice their value
 
 Extraction gives capacitance only, so every lead and return inductance of the core is an estimate in
