@@ -40,7 +40,8 @@ xlgb1 gb1 vss ls_ind l=8p
 
 * interstage 1
 * Series L1 (xls), shunt feed L2 (xlf), DC block C1 (xcs) and series L3 (xlb), as in
-* the four-reactance network. All passives were tuned on the whole chain at the four corners.
+* the four-reactance network. All passives were tuned on the whole chain, with the core extracted, at
+* the four corners.
 xcpad1p a1p vss cap_cmim w=9.8u l=9.8u
 xls1p a1p f1p ls_ind l=866p
 xlf1p f1p vcc ls_ind l=192p
