@@ -125,7 +125,7 @@ the run that now covers it.
        0.58 V to 5.35 V, so the CB saturated at the trough and avalanched at the peak, and the
        even-harmonic base current flowed through the bypass return.
      - Blocks the CB-base requirement hot
-     - The output series capacitor was enlarged (7.3 um to 10.5 um), which lowers the load at the
+     - The output series capacitor was enlarged (7.3 um to 12 um), which lowers the load at the
        stage-3 collectors and the swing there, and the drawn bypass returns were kept short.
      - cb_base_hot (cbbase at 2.8 V and 125 C, every corner); cb_base.
    * - S3

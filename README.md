@@ -35,7 +35,9 @@ tables that the sizes come from.
 ## Layout
 
 layout/ls_core.py draws the four core cells from the kit's PCells (gdstk, with the PCells made through
-KLayout's Python), one function a cell, with explicit placement and wiring. The reference and the
+KLayout's Python), with explicit placement and wiring and one drawing function a cell: ls_stage1 and
+ls_stage2 in layout/draw_stages.py, ls_stage3 in layout/draw_stage3.py and ls_cbbias in
+layout/draw_cbbias.py. The reference and the
 inductors stay schematic. Each cell has its own configuration of kind analog (signoff/CELL.toml) with a
 row on that cell alone, zero DRC errors in the kit's KLayout deck and an LVS match in netgen. The main
 configuration simulates the core from Magic's extraction, in which layout/reduce.py merges the gate
