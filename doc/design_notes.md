@@ -162,6 +162,24 @@ the supply ramped from zero, against 3 for the schematic, and the stall came fro
 netlist with the Sparse solver runs the first 0.25 us in 453 iterations). func and startup, the two decks
 that ramp the supply, now select the Sparse solver; func then takes 4.5 minutes.
 
+**Bent resistors broke EXTB.b and LVS.** The stripes of a bent rsil at a 1.0 um pitch left their
+EXTBlock shapes 0.14 um apart, under the rule's spacing. The stage cells now pitch their stripes at
+0.86 um so that the EXTBlocks merge, and ls_cbbias draws one EXTBlock over its whole resistor block. With
+43.4 um stripes, LVS paired each bleed stripe with the bent feed resistor and simulated it about 1 % short;
+stripes of 36.6 um (stages 1 and 2) and 34.0 um (stage 3) avoid it.
+
+**Magic hung on a near miss.** Extraction of ls_stage1 stalled for minutes on a Metal1 piece 0.05 um from
+a ptap's Metal1. The two shapes now overlap properly.
+
+**A cleaner floating-node model fell under signoff's capacitance rule.** Magic ties each floating metal
+piece to ground through 1e15 ohm. Replacing those nodes by the coupling they carry (a star-mesh
+transform) left ls_stage1 with 163 fF of wiring against Magic's 394 fF, under the half that signoff
+requires of a project's own extraction, so layout/reduce.py keeps them as Magic writes them.
+
+**The stage-3 gndb exits cost collector capacitance.** Crossing the cp and cn lanes with the TopMetal2
+exits raised cp from 17.3 fF to 19.3 fF and cn from 18.1 fF to 20.5 fF, which the networks were retuned
+around. The exits were kept, because they bring the return from about 30 pH to about 13 pH.
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench once at the crossings inside the specification's range
