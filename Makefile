@@ -4,7 +4,7 @@ CONFIG := signoff/lagoon_stagger.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all amp test pytest layout signoff tables cbsweep returns crossed deps clean
+.PHONY: all amp test pytest layout signoff tables cbsweep returns crossed grids touchstone plots deps clean
 
 all: amp
 
@@ -61,6 +61,19 @@ clean:
 crossed: deps layout
 	$(PYTHON) tools/crossed.py -j 4
 
+# the model bench over 2.4 to 2.8 V and -40 to 125 C at each process corner, into doc/grids.md
+grids: deps layout
+	$(PYTHON) tools/grids.py -j 8
+
 # cbbase and sp with every unextracted lead and return inductance at 0.5, 1 and 2 times its estimate
 returns: deps layout
 	$(PYTHON) tools/returns.py -j 3
+
+# single-ended 4-ports of the extracted core at the four locked corners (build/touchstone/ls_amp_CORNER.s4p),
+# simulated from the netlists that make layout left in build/reduced
+touchstone: deps
+	$(PYTHON) tools/touchstone.py -j 4
+
+# doc/sparams.png, doc/pout_pin.png (a p1db run of about 6 minutes) and doc/grids.png from build/grids/grids.csv
+plots: touchstone
+	$(PYTHON) tools/datasheet_plots.py

@@ -44,7 +44,8 @@ the run that now covers it.
        transimpedances ignores, so the chain shows 5 dB to 6 dB of ripple at tt.
      - Blocks flatness
      - The stagger target is set on the whole chain, with the peaks tilted up toward 40 GHz.
-     - flatness at every corner.
+     - flatness at every corner; the model bench prints the whole chain's ripple (model_ripple_db), and
+       make grids tabulates it over supply and temperature.
    * - 5
      - The inductors' series resistance carries DC, which costs 0.1 V to 0.46 V in the stack.
      - Costs op1db margin
@@ -78,13 +79,14 @@ the run that now covers it.
      - A row could pass on wrong numbers
      - sp measures all four ports, and the conversion is tested on a known asymmetric 4-port in both
        port orders.
-     - tests/test_mixedmode.py; the rollett rows.
+     - tests/test_sparams.py; the rollett rows.
    * - 10
      - At 2.8 V the CB collector-emitter voltage reaches 2.5 V to 2.8 V at full swing, and self-heating
        lifts stage 3 about 20 K above 125 C, both outside the VBIC card's fitted range.
      - Minor
      - Stated as a limit of the models in the datasheet; stage 3 is split into instances.
-     - Datasheet text.
+     - doc/datasheet.md; the model bench prints the largest signal-path VCE and junction temperature,
+       and doc/grids.md marks every point outside the card's range.
    * - R1
      - The start-up row compares the reference current 2 us after the ramp with the final value of the
        same run, so a core that never starts (1 nA throughout) or a steady wrong state passes.

@@ -80,7 +80,7 @@ def netlist(row, measured, drawn):
     if not kinds:
         return ""
     if row["figure"].split(".")[0] == "model":
-        return "model"
+        return "model, fitted on the extracted core"
     return "extracted core" if drawn else "schematic"
 
 

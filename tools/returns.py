@@ -4,15 +4,16 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import sweep
+
 ROOT = Path(__file__).resolve().parent.parent
 AMP = Path("cells") / "ls_amp.spice"
 CONFIG = "signoff/lagoon_stagger.toml"
-COPIED = ["cells", "benches", "measure", "signoff", "layout", "sweeps", "Makefile", "requirements.txt"]
+COPIED = ["cells", "benches", "measure", "model", "signoff", "layout", "sweeps", "Makefile", "requirements.txt"]
 
 # Inductances that extraction cannot see, estimated from the drawn geometry in ls_amp.spice.
 # Everything else in ls_amp.spice (the network inductors, Le, Lt) is a designed value and stays.
@@ -64,16 +65,10 @@ def prepare(folder, factor):
 
 def simulate(folder, bench, corner, at):
     tag = "_".join([bench, corner] + [item.replace("=", "") for item in at])
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", f"build/work/{tag}"]
-    command += [item for setting in at for item in ("--at", setting)]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
-    if not lines:
-        return f"{bench} {corner} {' '.join(at)}: run failed: {(result.stdout + result.stderr).strip()[-300:]}"
-    missed = sorted({line.split(",")[0][4:] for line in result.stdout.splitlines()
-                     if line.startswith("row ") and ", missed" in line})
-    return lines[0] + (f" (missed: {', '.join(missed)})" if missed else "")
+    run = sweep.simulate(CONFIG, bench, corner, f"build/work/{tag}", at, cwd=folder)
+    if run.error:
+        return f"{bench} {corner} {' '.join(at)}: run failed: {run.error}"
+    return run.line + (f" (missed: {', '.join(run.missed)})" if run.missed else "")
 
 
 def main():

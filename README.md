@@ -28,9 +28,21 @@ every current and raises it with temperature so that gm holds.
 The top level is cells/ls_amp.spice. It holds the networks, the lumped inductors (cells/ls_ind.spice, a Q
 of 15 at 32 GHz), the wire loads of the undrawn leads, the estimated lead and return inductances of the
 drawn core, and the five leaf cells: ls_stage1, ls_stage2 and ls_stage3 (the cascodes with their mirrors
-and CB-base bypass), ls_ref (the reference) and ls_cbbias (the followers). doc/design_notes.md records the
-design and its failures, doc/design_review.rst the review of the plan, and doc/hbt_tables.md the device
-tables that the sizes come from.
+and CB-base bypass), ls_ref (the reference) and ls_cbbias (the followers). doc/datasheet.md is the
+datasheet for a designer who places the IP. doc/design_notes.md records the design and its failures,
+doc/design_review.rst the review of the plan, and doc/hbt_tables.md the device tables that the sizes come
+from.
+
+## Model
+
+model/ls_model.py predicts the gain, ripple, noise figure and compression point from the CB
+transimpedance of each interstage, equations (1) to (5) of Section III of "Analysis and design of a
+high-gain 100-180-GHz differential power amplifier in 130 nm SiGe BiCMOS". The model bench (`python3 -m
+model.bench`, the bench `model` of the main configuration) fits each stage cell alone as a hybrid-pi
+from its differential two-port, held at the amplifier's operating point, reads the network passives from
+cells/ls_amp.spice, and compares the model's gain at 32 GHz with a transistor AC run of the whole
+amplifier (the model_gain row). `make grids` runs it over supply, temperature and process into
+doc/grids.md.
 
 ## Layout
 
@@ -89,10 +101,10 @@ Results of signoff run signoff/lagoon_stagger.toml of 2026-12-20 on the cells of
 | kick_decay | func.kick_ratio_max | at most 0.1 | extracted core | 0.0065 | 0.0096 | 0.0033 | 0.0013 | met |
 <!-- results end -->
 
-Every figure above is from transistor-level simulation with the four core cells extracted from their
-drawn layouts and ls_ref as a schematic. The gain model does not exist yet, so model_gain is not
-measured. flatness_fast_hot is a crossed corner that the crossed-corner runs found 0.06 dB over its
-limit. signoff/pending lists each open item with its reason.
+Every figure above but model_gain is from transistor-level simulation with the four core cells extracted
+from their drawn layouts and ls_ref as a schematic. model_gain compares the model, fitted on those same
+netlists, with an AC run of the whole amplifier. flatness_fast_hot is a crossed corner that the
+crossed-corner runs found 0.06 dB over its limit. signoff/pending lists each open item with its reason.
 
 ## Set-up
 
@@ -109,7 +121,11 @@ extraction to build/reduced/, `make tables` regenerates doc/hbt_tables.md from t
 runs the reversed CB base current sweep, `make returns` reruns cbbase and sp with every estimated lead
 and return inductance at half, once and twice its value, and `make crossed` runs each block's shortest
 bench at the crossed corners of sweeps/crossed_corners.toml. The results of the last three are kept in
-doc/design_notes.md. `python3 tools/layout_png.py` redraws doc/layout.png from build/gds/.
+doc/design_notes.md. `make grids` runs the model bench at 90 points of supply, temperature and process
+into doc/grids.md (about 10 minutes on 8 cores), `make touchstone` writes the extracted 4-port at each
+locked corner to build/touchstone/, and `make plots` redraws the datasheet's curves (doc/sparams.png,
+doc/pout_pin.png, doc/grids.png) from those and a p1db run. `python3 tools/layout_png.py` redraws
+doc/layout.png from build/gds/.
 
 ## Sign-off
 

@@ -255,6 +255,70 @@ lower side's.
 | ss_cold | 101.8 | 3.44 | 3.44 | 9.61 | 0.506 / 0.511 / 0.487 | 1.82 / 1.85 / 1.83 |
 | ff_cold | 128.5 | 3.51 | 3.54 | 9.68 | 0.541 / 0.551 / 0.527 | 2.18 / 2.21 / 2.19 |
 
+## The gain model
+
+model/ls_model.py works on one half circuit. Stage 1's base current comes from the source through the
+input L-match, its collector current is that times the stage's current gain, each interstage turns a
+collector current into the next base voltage by equation (1) of Section III of "Analysis and design of a
+high-gain 100-180-GHz differential power amplifier in 130 nm SiGe BiCMOS", each later stage turns it back
+into a collector current by its transconductance, and the output network carries stage 3's current into
+50 ohm. The pad and wire at node A are counted with the CB output capacitance (Z_mu1), the collector lead
+with L1, and the C1 bottom plate and base lead with Z_pi2 and L3. Against a ladder of the same elements
+this folding costs 0.08 dB at 32 GHz in interstage 1 at tt. The element values are the kit's models of
+the very instances in cells/ls_amp.spice, each simulated alone at the corner (model/simulate.py).
+
+Each stage is fitted as one compound transistor: rb, then rpi and Cpi across the CE junction, re in the
+emitter, Cmu to the CE collector (whose current the CB passes on), cbase from the base wiring to ground,
+the CB's delay, and the CB output capacitance and resistance. The fit runs on the differential two-port
+of the stage cell alone (extracted), held at the amplifier's operating point, from 16 GHz to 48 GHz.
+
+**Twelve ports stalled ngspice's sp.** The first stage deck held all three stages on twelve ports, and sp
+ran over five minutes for two frequencies without finishing. Each stage now has a deck of its own with
+four ports, which takes under a second.
+
+**The fit traded gm against re.** With the emitter at AC ground, gm and re set the low-frequency
+transconductance together, so the fit drove re to its lower bound and gm to 0.11 S where the device has
+0.158 S at 4.9 mA (tt). gm is now held at the VBIC card's own value at the operating point, summed over a
+side's CE devices, and re comes out at 2.7 ohm (the card's RE for Nx 10 is 2.85 ohm).
+
+**Stage 1's emitter inductance was applied to the wrong currents.** The first model was 0.81 dB low at
+tt at 32 GHz. Fitted with its emitter grounded and then given Le, stage 1 came out 0.74 dB below its own
+simulation with Le in place, and its input susceptance 46 % low. The CB's delay had been put on the
+current in Le, and every base capacitance had been put across the junction, where Le multiplies it by
+one plus beta. Now only the CE's own current flows in Le, the CB adds the delay after it, and the base's
+capacitance is split into Cpi, Cmu and cbase. Stage 1 is fitted with the amplifier's own Le and Lt in its
+emitters, which tells the three apart. For stages 2 and 3 the common emitter is a virtual ground, so
+cbase is held at zero there and Cpi takes it. The fits now miss their two-ports by 0.9 % to 2.5 %, and
+the model's gain error at 32 GHz is 0.05 dB (tt), 0.25 dB (ss_hot), 0.07 dB (ss_cold) and 0.05 dB
+(ff_cold) (model bench, signoff sim at each corner, extracted core), and at most 0.29 dB over the 90
+points of doc/grids.md.
+
+**ngspice's notes split the printed operating point.** At 10 of the 90 grid points a value was missing
+from the log, because ngspice writes its notes to stderr unbuffered, and they landed inside the printed
+lines. The two streams are kept in separate files now, and both are searched for errors.
+
+**The noise figure is set by stage 2, not stage 1.** The noise bench reads 12.09 dB at tt where a
+model of stage 1 alone gave 2.7 dB. Its deck, run by hand with ngspice's per-device noise summary at
+32 GHz (tt, extracted core, 2026-12-20), puts 81 % of the output noise in stage 2: 66 % in its CE pair (base
+resistance 25 %, collector shot noise 22 %, emitter resistance 8 %) and 12 % in its 256 ohm feed
+resistors. The source resistors make 6.4 %, the top-level inductors 5.8 % and stage 1 3.9 %. Interstage 1
+leaves stage 2 facing 5.2 - j82 ohm (differential) against its input of 28 - j88 ohm, so the source,
+input network, stage 1 and interstage 1 give only 1.3 dB of available gain at stage 2's bases (6.4 dB at
+24 GHz down to -2.6 dB at 40 GHz). With every device behind stage 1 silenced, the bench reads 2.35 dB.
+The model now adds stage 2 by Friis' formula, behind the available gain up to its base, and reads
+11.1 dB at tt. The simulated figure also holds an artefact of ngspice's VBIC, which applies rbp's thermal
+noise across the emitter resistor instead of the base: the rbp and re shares keep the ratio re/rbp in
+every device, and scaling rbp by ten scales that share by ten. It is 11.6 % of the output noise, 0.54 dB.
+The bias mirrors, ls_ref and ls_cbbias contribute nothing measurable, because their noise is common to
+both sides.
+
+**The model's compression point is a hard-limit figure.** It takes stage 3's collector current down to
+zero and the collector down to the CB base, and gives 12.1 dBm at tt and 13.4 dBm at ss_hot. The p1db
+bench (extracted core, ss_hot) compresses gradually from about 0 dBm of output, reaches 1 dB at 6.1 dBm
+and 3 dB at about 10 dBm, still rising. The model's figure is therefore close to the saturated output
+and 7 dB above the bench's 1 dB point. The soft compression of the three stages' exponential
+transconductance and the CB's quasi-saturation near twice its current are not in the model.
+
 ## Targets still missed
 
 These are design targets, tighter than the limits, that the design does not reach yet. Every limit row
@@ -282,6 +346,7 @@ but model_gain is met on the extracted core (see the README). The figures are fr
 - In ls_stage1 and ls_stage2 the CE and CB of a side sit side by side in one row rather than stacked,
   which keeps the CE-to-CB link a short Metal2 jog and lets the collector leave the cell directly.
 - The noise figure (a stretch row) is 10.0 dB at ff_cold to 15.7 dB at ss_hot against 8 dB, worse than
-  the first cut's schematic (6.6 dB to 11.6 dB). The cause has not been traced yet.
+  the first cut's schematic (6.6 dB to 11.6 dB). Stage 2 sets it (see the noise entry under the gain
+  model). Interstage 1 was not retuned for available gain at stage 2, because that moves the stagger.
 - The networks were tuned numerically on the whole chain at the four corners, not placed from the
   closed-form poles of the four-reactance interstage.
