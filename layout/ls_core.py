@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -33,7 +34,14 @@ class Kit:
         self.db = db
         if not db.Technology.has_technology("sg13g2"):
             db.Technology.create_technology("sg13g2").load(str(klayout / "tech" / "sg13g2.lyt"))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit's PCell library preprocesses its modules into fixed file names in the temp folder, so two
+        # drawings at once (faults are rebuilt in parallel) delete each other's files. Each run gets its own.
+        tempfile.tempdir = tempfile.mkdtemp(prefix="ls_core-")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = None
         self.cache = {}
 
     def device(self, name, **params):

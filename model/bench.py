@@ -117,6 +117,11 @@ def measure(folder, header, cells, celsius):
         print(f"stage{number} fit error {100 * error:.2f} %, collector current {1e3 * collector[number]:.3f} mA a side")
 
     halves = sides(freq, impedances, nets)
+    index = int(np.argmin(np.abs(freq - CHECK)))
+    for number, driver, driven in ((1, stages[0], stages[1]), (2, stages[1], stages[2])):
+        net = {role: value[index] for role, value in getattr(halves[0], f"interstage{number}").items()}
+        low, high = ls_model.interstage_poles(net, driver, driven, 2 * np.pi * freq[index])
+        print(f"interstage{number} poles {low / 1e9:.1f} GHz and {high / 1e9:.1f} GHz")
     model_db, sim_db = db20(ls_model.gain(halves, stages)), db20(sim)
     kelvin = ls_model.kelvin(celsius)
     factor = np.mean([ls_model.noise_figure(side, stages, [operating[1], operating[2]], kelvin) for side in halves],

@@ -99,6 +99,21 @@ def interstage(net, driver, driven, omega):
                           net["l3"] + net["base_lead"], zpi2)
 
 
+def interstage_poles(net, driver, driven, omega):
+    """The interstage's two poles in hertz, from the element values at omega (a scalar). Z_mu1 is the CB's
+    output capacitance with the pad and wire, Z_pi2 the next base's capacitance with its shunt loads."""
+    def henry(z):
+        return float(np.imag(z) / omega)
+
+    def farad(z):
+        return float(-1 / (omega * np.imag(z)))
+
+    cmu1 = driver.cout + farad(parallel(net["pad"], net["collector_wire"]))
+    cpi2 = driven.cpi + driven.cmu + driven.cbase + farad(parallel(net["c1_bottom"], net["base_wire"]))
+    return poles(henry(net["collector_lead"] + net["l1"]), henry(net["l2"]), henry(net["l3"] + net["base_lead"]),
+                 farad(net["c1"]), cmu1, cpi2)
+
+
 def first_collector(side, first):
     """Stage 1's collector current per volt of source EMF."""
     ze = side.emitter_impedance()

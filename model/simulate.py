@@ -28,7 +28,7 @@ class SimulationError(MeasureError):
 
 # gmin stepping reports a singular matrix on its way to an operating point, which is no failure
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|unable to open|undefined parameter|too (few|many) parameters")
+                   r"no such vector|is not available or has zero length|unable to open|undefined parameter|too (few|many) parameters")
 
 
 def run(deck_text, folder, name):

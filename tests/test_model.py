@@ -1,6 +1,8 @@
 import json
+import os
 import shutil
 import subprocess
+import sys
 from dataclasses import asdict, replace
 
 import numpy as np
@@ -253,3 +255,26 @@ def test_interstage_fault_moves_the_model(cases, tmp_path):
     assert np.min(nominal) == pytest.approx(24.5, abs=1.0)
     assert np.min(faulty) < np.min(nominal) - 6
     assert np.ptp(faulty) > np.ptp(nominal) + 8
+
+
+# the bench as signoff calls it
+
+def test_run_refuses_a_failing_deck(tmp_path):
+    deck = "* broken deck\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(deck, tmp_path, "broken")
+
+
+@pytest.mark.parametrize("settings", [{}, {"SIGNOFF_DIR": "{tmp}"},
+                                      {"SIGNOFF_DIR": "{tmp}", "SIGNOFF_HEADER": "{tmp}/absent.spice",
+                                       "SIGNOFF_NETLIST": "{tmp}/absent.spice", "SIGNOFF_TEMP": "27"},
+                                      {"SIGNOFF_DIR": "{tmp}", "SIGNOFF_HEADER": "{tmp}/header.spice",
+                                       "SIGNOFF_NETLIST": "{tmp}/header.spice", "SIGNOFF_TEMP": "27"}])
+def test_bench_fails_without_its_inputs(tmp_path, settings):
+    (tmp_path / "header.spice").write_text("* a header with no cells in it\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment |= {key: value.format(tmp=tmp_path) for key, value in settings.items()}
+    done = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 1
+    assert "model:" in done.stderr

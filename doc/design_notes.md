@@ -180,6 +180,12 @@ requires of a project's own extraction, so layout/reduce.py keeps them as Magic 
 exits raised cp from 17.3 fF to 19.3 fF and cn from 18.1 fF to 20.5 fF, which the networks were retuned
 around. The exits were kept, because they bring the return from about 30 pH to about 13 pH.
 
+**Two drawings at once broke each other.** With a third planted fault, signoff rebuilt the layout for
+two faults in parallel, and one build stopped in the kit's PCell library: it preprocesses its modules
+into fixed file names in the temp folder and deletes them after loading, so the other run found its file
+gone. layout/ls_core.py now gives the library a temp folder of its own for each run. Six concurrent
+drawings then finished, each with the same cells and polygon counts as a single run.
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench once at the crossings inside the specification's range
@@ -349,4 +355,8 @@ but model_gain is met on the extracted core (see the README). The figures are fr
   the first cut's schematic (6.6 dB to 11.6 dB). Stage 2 sets it (see the noise entry under the gain
   model). Interstage 1 was not retuned for available gain at stage 2, because that moves the stagger.
 - The networks were tuned numerically on the whole chain at the four corners, not placed from the
-  closed-form poles of the four-reactance interstage.
+  closed-form poles of the four-reactance interstage. The model bench prints the poles that resulted,
+  from equations (2) to (5) with the fitted capacitances: 11.8 GHz and 53.7 GHz for interstage 1, and
+  20.7 GHz and 39.5 GHz for interstage 2 (tt, extracted core). Interstage 1's poles sit well outside the
+  band, and the available gain at stage 2's bases falls from 6.4 dB at 24 GHz to -2.6 dB at 40 GHz (see
+  the noise entry under the gain model).
