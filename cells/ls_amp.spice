@@ -41,14 +41,14 @@ xlgb1 gb1 vss ls_ind l=8p
 * interstage 1
 * Series L1 (xls), shunt feed L2 (xlf), DC block C1 (xcs) and series L3 (xlb), as in
 * the four-reactance network. All passives were tuned on the whole chain, with the core extracted, at
-* the four corners.
-xcpad1p a1p vss cap_cmim w=9.8u l=9.8u
+* the four corners and at fast devices with 2.8 V and 125 C.
+xcpad1p a1p vss cap_cmim w=9.7u l=9.7u
 xls1p a1p f1p ls_ind l=866p
 xlf1p f1p vcc ls_ind l=192p
 xcs1p f1p g1p cap_cmim w=6.3u l=6.3u
 xbps1p g1p vss cparasitic c=0.977f
 xlb1p g1p i2p ls_ind l=42p
-xcpad1n a1n vss cap_cmim w=9.8u l=9.8u
+xcpad1n a1n vss cap_cmim w=9.7u l=9.7u
 xls1n a1n f1n ls_ind l=866p
 xlf1n f1n vcc ls_ind l=192p
 xcs1n f1n g1n cap_cmim w=6.3u l=6.3u
@@ -108,15 +108,15 @@ xlgb3 gb3 vss ls_ind l=13p
 * near 50 GHz against the inductance of the bypass return.
 xlcm v3 vcc ls_ind l=124p
 xrcm v3 vcc vss rsil w=10u l=9.9u
-xcpad3p a3p vss cap_cmim w=4.2u l=4.2u
-xlf3p a3p v3 ls_ind l=177p
+xcpad3p a3p vss cap_cmim w=4.4u l=4.4u
+xlf3p a3p v3 ls_ind l=170p
 * The series cap is large so that the collectors see about 80 ohm, not 125 ohm. At 2.8 V and 125 C the
 * smaller load let the collectors swing from 0.6 V to 5.4 V and the CB bases move 81 mV.
 xcop a3p op cap_cmim w=12.05u l=12.05u
 xbpop op vss cparasitic c=2.36f
 xlop op outp ls_ind l=17.5p
-xcpad3n a3n vss cap_cmim w=4.2u l=4.2u
-xlf3n a3n v3 ls_ind l=177p
+xcpad3n a3n vss cap_cmim w=4.4u l=4.4u
+xlf3n a3n v3 ls_ind l=170p
 xcon a3n on cap_cmim w=12.05u l=12.05u
 xbpon on vss cparasitic c=2.36f
 xlon on outn ls_ind l=17.5p

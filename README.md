@@ -103,8 +103,9 @@ Results of signoff run signoff/lagoon_stagger.toml of 2026-12-20 on the cells of
 
 Every figure above but model_gain is from transistor-level simulation with the four core cells extracted
 from their drawn layouts and ls_ref as a schematic. model_gain compares the model, fitted on those same
-netlists, with an AC run of the whole amplifier. flatness_fast_hot is a crossed corner that the
-crossed-corner runs found 0.06 dB over its limit. signoff/pending lists each open item with its reason.
+netlists, with an AC run of the whole amplifier. flatness_fast_hot is a crossed corner (fast devices,
+2.8 V, 125 C) that the crossed-corner runs found 0.06 dB over its limit before the networks were retuned
+for it. signoff/pending, which lists each open item with its reason, is empty.
 
 ## Set-up
 

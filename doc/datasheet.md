@@ -139,13 +139,12 @@ the p1db bench gives 6.1 dBm at 1 dB and about 10 dBm at 3 dB.
 
 ## Open items
 
-Every row not yet met stands in signoff/pending, which CI prints:
+No row is pending: signoff/pending, which CI prints, holds no open item. flatness_fast_hot, a crossed
+corner of fast devices at 2.8 V and 125 C, was met by a retune of three network elements recorded in
+doc/design_notes.md.
 
-| item | figure | reason |
-|---|---|---|
-| flatness_fast_hot | 3.06 dB against 3 dB at ff_cold's process, 2.8 V and 125 C | the networks were tuned at the four locked corners only, and the slope at 24 GHz is highest there |
-
-The noise figure is a stretch row (8 dB) and is missed at every corner (10.0 dB to 15.7 dB). Interstage 1
+The noise figure is a stretch row (8 dB) and is missed at every corner (RESULTS_NF). Interstage 1
 leaves stage 2 facing 5.2 - j82 ohm (differential) against its input of 28 - j88 ohm, so the input
 network, stage 1 and interstage 1 give only 1.3 dB of available gain at stage 2's bases, and stage 2 makes
-81 % of the output noise at tt. doc/design_notes.md has the breakdown.
+81 % of the output noise at tt (traced before the retune of xcpad1, xcpad3 and xlf3).
+doc/design_notes.md has the breakdown.

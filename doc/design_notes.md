@@ -190,27 +190,41 @@ drawings then finished, each with the same cells and polygon counts as a single 
 
 `make crossed` runs each block's shortest bench once at the crossings inside the specification's range
 (sweeps/crossed_corners.toml): sp for the stages and networks, startup with a 10 ns ramp for ls_ref,
-and cbbase at 2.8 V, -40 C and 125 C for ls_cbbias, on the extracted core (run of 2026-12-20). The
-locked corners stay as they are.
+and cbbase at 2.8 V, -40 C and 125 C for ls_cbbias, on the extracted core. The table is from the run of
+2026-12-20 after the retune below.
 
 | corner | process, supply, temperature, passives / HBTs | s21_min (dB) | ripple (dB) | s11_max (dB) | cm_gain (dB) | startup error (%) | cbbase -40 C / 125 C (mV) |
 |---|---|---|---|---|---|---|---|
-| fh_low | ff, 2.4 V, 125 C, bcs / bcs | 26.62 | 2.91 | -10.78 | -11.55 | 0.0001 | 32.3 / 43.4 |
-| fh_high | ff, 2.8 V, 125 C, bcs / bcs | 26.56 | 3.06 | -10.65 | -12.51 | 0.0001 | 32.3 / 43.4 |
-| sc_high | ss, 2.8 V, -40 C, wcs / wcs | 20.34 | 1.71 | -10.93 | -13.77 | 0.0002 | 27.9 / 22.0 |
-| hw_pb_hot | ss, 2.4 V, 125 C, bcs / wcs | 18.48 | 2.74 | -15.79 | -12.72 | 0 | 26.2 / 21.0 |
-| hw_pb_cold | ss, 2.4 V, -40 C, bcs / wcs | 20.27 | 0.89 | -11.68 | -14.57 | 0.0001 | 26.2 / 21.0 |
-| hb_pw_cold | ff, 2.8 V, -40 C, wcs / bcs | 26.63 | 1.45 | -8.60 | -12.72 | 0.0002 | 35.1 / 48.2 |
-| hb_pw_hot | ff, 2.4 V, 125 C, wcs / bcs | 27.18 | 2.89 | -10.55 | -10.75 | 0 | 35.1 / 48.2 |
+| fh_low | ff, 2.4 V, 125 C, bcs / bcs | 26.73 | 2.67 | -10.78 | -11.52 | 0.0001 | 32.4 / 44.1 |
+| fh_high | ff, 2.8 V, 125 C, bcs / bcs | 26.68 | 2.83 | -10.65 | -12.53 | 0.0001 | 32.4 / 44.1 |
+| sc_high | ss, 2.8 V, -40 C, wcs / wcs | 20.51 | 1.51 | -10.93 | -13.75 | 0.0002 | 27.9 / 23.1 |
+| hw_pb_hot | ss, 2.4 V, 125 C, bcs / wcs | 18.59 | 2.50 | -15.80 | -12.62 | 0 | 26.2 / 21.2 |
+| hw_pb_cold | ss, 2.4 V, -40 C, bcs / wcs | 20.13 | 1.22 | -11.68 | -14.51 | 0.0001 | 26.2 / 21.2 |
+| hb_pw_cold | ff, 2.8 V, -40 C, wcs / bcs | 26.80 | 1.27 | -8.60 | -12.76 | 0.0002 | 35.0 / 49.0 |
+| hb_pw_hot | ff, 2.4 V, 125 C, wcs / bcs | 27.27 | 2.70 | -10.56 | -10.74 | 0 | 35.0 / 49.0 |
 
 K stays above 4e4 and |delta| at 0.741 at every crossing. cbbase fixes the supply and temperature, so
-each pair of crossings that differ only there reads alike.
+each pair of crossings that differ only there reads alike. Every row holds at every crossing. The
+closest is cb_base_hot at fast HBTs with slow passives, 49.0 mV against 50 mV.
 
-One crossing misses a row. At fast devices, 2.8 V and 125 C the ripple is 3.06 dB against 3 dB,
-because the gain at 24 GHz rises above the rest of the band there. The networks were tuned at the four
-locked corners only. The case is kept as the project's row flatness_fast_hot (ff_cold's process at
-2.8 V and 125 C) and stands in signoff/pending with its figure. The fast-HBT, slow-passive crossing hot
-reads 48.2 mV on cb_base_hot, 1.8 mV inside its limit.
+**The fast, hot, high-supply crossing had 3.06 dB of ripple.** Before the retune, fh_high read 3.06 dB
+against 3 dB, because the gain at 24 GHz rose above the rest of the band there, and the networks had
+been tuned at the four locked corners only. The case is the project's row flatness_fast_hot (ff_cold's
+process at 2.8 V and 125 C). Three attempts were made on the sp decks of the extracted core at the four
+locked corners and fh_high, each evaluated whole:
+
+1. Pairs of elements from a linear guess (xcs1 with xlf3, xls1 with xlf3, xlf1 with xlf3) brought
+   fh_high to 2.61 dB to 2.86 dB, but ss_hot's ripple rose to 2.32 dB to 2.65 dB. Lowering xlf3 flattens
+   24 GHz at fh_high and lifts ss_hot's 37 GHz peak above its 31 GHz dip.
+2. A simplex search over xlf3, xlb1 and xls1 reached 2.94 dB at fh_high with 2.24 dB at ss_hot.
+3. A linear model of the whole in-band S21 at the five corners, from 3 % steps of 16 elements, searched
+   exactly for the best one to three elements, predicted each candidate within about 0.02 dB. The chosen
+   change is xcpad1 9.8 um to 9.7 um, xcpad3 4.2 um to 4.4 um and xlf3 177 pH to 170 pH: fh_high reads
+   2.83 dB. A flatter candidate (xlf1 up, xlf2 down) put cb_base_hot at the fast-HBT, slow-passive hot
+   crossing at 50.1 mV, because that figure follows the gain near 32 GHz, so it was left.
+
+The ripple at tt and ss_cold fell (1.37 dB, 1.57 dB) and rose at ss_hot (2.25 dB) and ff_cold (1.82 dB).
+flatness_fast_hot is met and has left signoff/pending.
 
 ## Lead and return estimates at half and twice their value
 
