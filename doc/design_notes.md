@@ -230,19 +230,23 @@ flatness_fast_hot is met and has left signoff/pending.
 
 Extraction gives capacitance only, so every lead and return inductance of the core is an estimate in
 ls_amp.spice (xllb, xllc, xlle, xllt and xlgb, 19 elements). `make returns` reruns cbbase at ff_cold's
-process and 2.8 V, and sp at tt, with all of them scaled together (run of 2026-12-20, extracted core).
+process and 2.8 V, and sp at tt, with all of them scaled together (run of 2026-12-20 after the retune of
+the crossed-corner section, extracted core).
 
 | estimates | cbbase, -40 C (mV) | cbbase, 125 C (mV) | sp at tt: s21_min, ripple (dB) | k_min, cm_gain_max (dB) |
 |---|---|---|---|---|
-| half | 22.6 | 28.3 | 24.02, 2.44 | 6.9e4, -12.3 |
-| as estimated | 32.3 | 43.4 | 24.47, 1.56 | 9.7e4, -12.7 |
-| twice | 37.3 | 57.5 | 24.83, 1.61 | 1.4e5, -13.2 |
+| half | 22.7 | 28.3 | 24.16, 2.22 | 7.4e4, -12.3 |
+| as estimated | 32.4 | 44.1 | 24.59, 1.37 | 1.0e5, -12.6 |
+| twice | 37.2 | 59.8 | 24.74, 1.87 | 1.4e5, -13.2 |
 
 The locked cb_base row (-40 C) holds with every estimate doubled. cb_base_hot does not: at twice the
-estimates the stage-3 bases move 57.5 mV at 125 C, over its 50 mV. The stage-3 return (13 pH, 26 pH
+estimates the stage-3 bases move 59.8 mV at 125 C, over its 50 mV. The stage-3 return (13 pH, 26 pH
 doubled) sets it, so the design holds cb_base_hot only while the drawn return is within about 1.4 times
 its estimate. This failure stands until the stage-3 return is drawn shorter or the collector swing is
-lowered further. sp at tt keeps every row at half and twice the estimates.
+lowered further. sp at tt keeps every locked row at half and twice the estimates. With every estimate
+halved, the same sp run at tt's process, 2.8 V and 125 C (flatness_fast_hot's conditions, which signoff
+sim also evaluates) reads 3.36 dB of ripple. No row holds the estimates at half, so this is recorded and
+not mended.
 
 ## Pull-down sizing
 
@@ -309,9 +313,9 @@ one plus beta. Now only the CE's own current flows in Le, the CB adds the delay 
 capacitance is split into Cpi, Cmu and cbase. Stage 1 is fitted with the amplifier's own Le and Lt in its
 emitters, which tells the three apart. For stages 2 and 3 the common emitter is a virtual ground, so
 cbase is held at zero there and Cpi takes it. The fits now miss their two-ports by 0.9 % to 2.5 %, and
-the model's gain error at 32 GHz is 0.05 dB (tt), 0.25 dB (ss_hot), 0.07 dB (ss_cold) and 0.05 dB
-(ff_cold) (model bench, signoff sim at each corner, extracted core), and at most 0.29 dB over the 90
-points of doc/grids.md.
+the model's gain error at 32 GHz is 0.04 dB (tt), 0.24 dB (ss_hot), 0.07 dB (ss_cold) and 0.06 dB
+(ff_cold) (model_gain in the signoff run of 2026-12-20, extracted core, after the network retune), and
+at most 0.29 dB over the 90 points of doc/grids.md.
 
 **ngspice's notes split the printed operating point.** At 10 of the 90 grid points a value was missing
 from the log, because ngspice writes its notes to stderr unbuffered, and they landed inside the printed
@@ -325,15 +329,15 @@ resistors. The source resistors make 6.4 %, the top-level inductors 5.8 % and st
 leaves stage 2 facing 5.2 - j82 ohm (differential) against its input of 28 - j88 ohm, so the source,
 input network, stage 1 and interstage 1 give only 1.3 dB of available gain at stage 2's bases (6.4 dB at
 24 GHz down to -2.6 dB at 40 GHz). With every device behind stage 1 silenced, the bench reads 2.35 dB.
-The model now adds stage 2 by Friis' formula, behind the available gain up to its base, and reads
-11.1 dB at tt. The simulated figure also holds an artefact of ngspice's VBIC, which applies rbp's thermal
+The model now adds stage 2 by Friis' formula, behind the available gain up to its base. After the
+network retune it reads 11.0 dB at tt, where the noise bench reads 11.93 dB (signoff run of 2026-12-20). The simulated figure also holds an artefact of ngspice's VBIC, which applies rbp's thermal
 noise across the emitter resistor instead of the base: the rbp and re shares keep the ratio re/rbp in
 every device, and scaling rbp by ten scales that share by ten. It is 11.6 % of the output noise, 0.54 dB.
 The bias mirrors, ls_ref and ls_cbbias contribute nothing measurable, because their noise is common to
 both sides.
 
 **The model's compression point is a hard-limit figure.** It takes stage 3's collector current down to
-zero and the collector down to the CB base, and gives 12.1 dBm at tt and 13.4 dBm at ss_hot. The p1db
+zero and the collector down to the CB base, and gives 12.0 dBm at tt and 13.3 dBm at ss_hot. The p1db
 bench (extracted core, ss_hot) compresses gradually from about 0 dBm of output, reaches 1 dB at 6.1 dBm
 and 3 dB at about 10 dBm, still rising. The model's figure is therefore close to the saturated output
 and 7 dB above the bench's 1 dB point. The soft compression of the three stages' exponential
@@ -342,8 +346,8 @@ transconductance and the CB's quasi-saturation near twice its current are not in
 ## Targets still missed
 
 These are design targets, tighter than the limits, that the design does not reach yet. Every limit row
-but model_gain is met on the extracted core (see the README). The figures are from the signoff run of
-2026-12-20 (extracted core, schematic ls_ref) unless another run is named.
+is met on the extracted core (see the README). The figures are from the last signoff run of 2026-12-20
+(extracted core, schematic ls_ref, after the network retune) unless another run is named.
 
 - Stage 3's CE has 0.41 V at ss_hot, not 0.45 V. Its emitter sits 0.08 V up there, because Lt3 carries
   both sides' 40 mA, while vcb3 assumes 0.04 V. Raising stage 3's offset was tried on the first cut and
@@ -354,23 +358,23 @@ but model_gain is met on the extracted core (see the README). The figures are fr
 - The stage currents rise 1.44 times (stages 1 and 2) and 1.47 times (stage 3) from tt to ss_hot
   instead of 1.3 times, because the mirrors' rsil emitter resistors rise with temperature and the
   inductors' series resistance does not. Each stage cell's own mirror_ratio row shows the same spread.
-- Ripple is 2.20 dB at ss_hot against the 2.0 dB target, and 1.52 dB to 1.78 dB at the other corners.
+- Ripple is 2.25 dB at ss_hot against the 2.0 dB target, and 1.37 dB to 1.82 dB at the other corners.
   The slow hot corner has a deeper mid-band dip than the others at every tuning that was tried.
-- cb_base_hot reads 43.4 mV at ff_cold against the 35 mV target. Stage 3 sets it, mostly at 64 GHz.
-- Under mismatch the lowest in-band gain at ss_hot falls to 17.05 dB over the 20 fixed-seed samples
-  (18.98 dB nominal), just above the 17 dB target. The largest shifts come through icb, whose area and
+- cb_base_hot reads 44.1 mV at ff_cold against the 35 mV target. Stage 3 sets it, mostly at 64 GHz.
+- Under mismatch the lowest in-band gain at ss_hot falls to 17.23 dB over the 20 fixed-seed samples
+  (19.10 dB nominal), just above the 17 dB target. The largest shifts come through icb, whose area and
   PMOS draws in ls_ref move every CB offset together.
 - The stage-3 collectors carry 19.3 fF and 20.5 fF in the extracted cell against a 6 fF budget, because
   the two CB instances of a side sit at opposite corners of the cross-coupled quad and their equal
   branches run about 45 um each. The output network absorbs it.
 - In ls_stage1 and ls_stage2 the CE and CB of a side sit side by side in one row rather than stacked,
   which keeps the CE-to-CB link a short Metal2 jog and lets the collector leave the cell directly.
-- The noise figure (a stretch row) is 10.0 dB at ff_cold to 15.7 dB at ss_hot against 8 dB, worse than
+- The noise figure (a stretch row) is 9.9 dB at ff_cold to 15.5 dB at ss_hot against 8 dB, worse than
   the first cut's schematic (6.6 dB to 11.6 dB). Stage 2 sets it (see the noise entry under the gain
   model). Interstage 1 was not retuned for available gain at stage 2, because that moves the stagger.
 - The networks were tuned numerically on the whole chain at the four corners, not placed from the
   closed-form poles of the four-reactance interstage. The model bench prints the poles that resulted,
-  from equations (2) to (5) with the fitted capacitances: 11.8 GHz and 53.7 GHz for interstage 1, and
+  from equations (2) to (5) with the fitted capacitances: 11.9 GHz and 53.7 GHz for interstage 1, and
   20.7 GHz and 39.5 GHz for interstage 2 (tt, extracted core). Interstage 1's poles sit well outside the
   band, and the available gain at stage 2's bases falls from 6.4 dB at 24 GHz to -2.6 dB at 40 GHz (see
   the noise entry under the gain model).
