@@ -110,8 +110,9 @@ xlcm v3 vcc ls_ind l=124p
 xrcm v3 vcc vss rsil w=10u l=9.9u
 xcpad3p a3p vss cap_cmim w=4.4u l=4.4u
 xlf3p a3p v3 ls_ind l=170p
-* The series cap is large so that the collectors see about 80 ohm, not 125 ohm. At 2.8 V and 125 C the
-* smaller load let the collectors swing from 0.6 V to 5.4 V and the CB bases move 81 mV.
+* The series cap is large so that each collector's load stays at 35 to 51 ohm over the band, where a
+* 7.3 um cap gives 41 to 83 ohm (tt, model bench's network). With the smaller cap the collectors swung
+* from 0.6 V to 5.4 V at 2.8 V and 125 C and the CB bases moved 81 mV.
 xcop a3p op cap_cmim w=12.05u l=12.05u
 xbpop op vss cparasitic c=2.36f
 xlop op outp ls_ind l=17.5p

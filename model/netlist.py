@@ -125,14 +125,24 @@ def bind(elements, network, **names):
 
 
 def networks(path=TOP):
-    """Every network of the model, for each side: {side: {network name: {role: Element}}}."""
+    """Every network of the model, for each side: {side: {network name: {role: Element}}}. Each network's
+    ends must be the stage ports that the model puts there."""
     elements = read_subckt(path)
+    ports = {number: mapping for number, (_, mapping) in stage_ports(path).items()}
     result = {}
     for side in SIDES:
-        result[side] = {"input": bind(elements, INPUT, s=side)[0], "emitter": bind(elements, EMITTER, s=side)[0],
-                        "interstage1": bind(elements, INTERSTAGE, s=side, k=1, j=2)[0],
-                        "interstage2": bind(elements, INTERSTAGE, s=side, k=2, j=3)[0],
-                        "output": bind(elements, OUTPUT, s=side)[0]}
+        plan = {"input": (INPUT, {}, {"B": ports[1][f"b{side}"]}),
+                "emitter": (EMITTER, {}, {"E": ports[1][f"e{side}"]}),
+                "interstage1": (INTERSTAGE, {"k": 1, "j": 2}, {"C": ports[1][f"c{side}"], "B": ports[2][f"b{side}"]}),
+                "interstage2": (INTERSTAGE, {"k": 2, "j": 3}, {"C": ports[2][f"c{side}"], "B": ports[3][f"b{side}"]}),
+                "output": (OUTPUT, {}, {"C": ports[3][f"c{side}"], "OUT": f"out{side}"})}
+        result[side] = {}
+        for name, (network, numbers, ends) in plan.items():
+            found, bound = bind(elements, network, s=side, **numbers)
+            for symbol, net in ends.items():
+                if bound[symbol] != net:
+                    raise NetlistError(f"{name} ({side}) ends on {bound[symbol]}, not on {net}")
+            result[side][name] = found
     return result
 
 

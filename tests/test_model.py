@@ -191,9 +191,12 @@ def test_networks_read_both_sides():
     assert {element.name for element in netlist.emitter_network(1)} == {"xlle1p", "xle1p", "xlt1", "xle1n", "xlle1n"}
 
 
-def test_networks_refuse_a_miswired_network(tmp_path):
-    text = netlist.TOP.read_text().replace("xlb2n g2n i3n ls_ind", "xlb2n g2p i3n ls_ind")
-    (tmp_path / "ls_amp.spice").write_text(text)
+@pytest.mark.parametrize("old, new", [("xlb2n g2n i3n ls_ind", "xlb2n g2p i3n ls_ind"),
+                                      ("xllb2p i2p b2p ls_ind", "xllb2p i2p b3p ls_ind")])
+def test_networks_refuse_a_miswired_network(tmp_path, old, new):
+    text = netlist.TOP.read_text()
+    assert old in text
+    (tmp_path / "ls_amp.spice").write_text(text.replace(old, new))
     with pytest.raises(netlist.NetlistError):
         netlist.networks(tmp_path / "ls_amp.spice")
     with pytest.raises(netlist.NetlistError):

@@ -5,7 +5,6 @@ import csv
 import io
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 from measure.files import MeasureError  # noqa: E402
 from measure.signals import compression_point  # noqa: E402
 from measure.sparams import db20, differential, mixed_mode  # noqa: E402
+from tools import sweep  # noqa: E402
 from tools.touchstone import BAND, CONFIG, CORNERS, corner_settings  # noqa: E402
 
 PLOTS = ["sparams", "pout", "grids"]
@@ -175,16 +175,12 @@ def bench_compression(text, pin, pout, log=None):
 
 def p1db_log_from_run():
     out = ROOT / P1DB_OUT
-    command = ["signoff", "sim", CONFIG, "p1db", "--corner", P1DB_CORNER, "--samples", "0", "-j", "1",
-               "--out", P1DB_OUT]
     if out.exists():
         shutil.rmtree(out)
-    print("datasheet_plots: " + " ".join(command) + " (about 6 minutes)")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # exit 1 is a missed row, which still leaves the levels in the log
-    if result.returncode not in (0, 1):
-        tail = (result.stdout + result.stderr).strip().splitlines()
-        raise PlotError(f"signoff sim p1db exited {result.returncode}: {tail[-1] if tail else 'no output'}")
+    print(f"datasheet_plots: signoff sim of p1db at {P1DB_CORNER} into {P1DB_OUT} (about 6 minutes)")
+    run = sweep.simulate(CONFIG, "p1db", P1DB_CORNER, P1DB_OUT)
+    if run.error:
+        raise PlotError(f"signoff sim p1db failed: {run.error.splitlines()[-1]}")
     logs = sorted(out.glob(f"**/p1db/{P1DB_CORNER}/post.log"))
     if len(logs) != 1:
         raise PlotError(f"{len(logs)} p1db logs for {P1DB_CORNER} under {P1DB_OUT}")

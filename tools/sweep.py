@@ -17,6 +17,8 @@ class Run:
     line: str = ""
     rows: list = field(default_factory=list)
     error: str = ""
+    output: str = ""
+    command: list = field(default_factory=list)
 
     @property
     def missed(self):
@@ -35,19 +37,20 @@ def merged_config(folder, corners_text, name):
 
 
 def simulate(config, bench, corner, out, at=(), schematic=False, cwd=ROOT):
-    """Run one bench at one corner; the figures are those of the corner's own line, without `at` settings
-    the run's line carries them."""
+    """Run one bench at one corner. The figures are those of the corner's own line, or with `at` settings
+    of the first line that carries them. signoff sim exits 1 for a missed row, which is still a whole run."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out)]
     command += [item for setting in at for item in ("--at", setting)]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    run = Run(bench, corner)
+    run = Run(bench, corner, output=result.stdout + result.stderr, command=command)
     run.rows = [line[4:] for line in result.stdout.splitlines() if line.startswith("row ")]
-    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
-    if not lines or ": the command" in lines[0] or "=" not in lines[0]:
-        run.error = (result.stdout + result.stderr).strip()[-400:] or "no output"
+    own = f"{bench} {corner}" + (" " if at else ": ")
+    lines = [line for line in result.stdout.splitlines() if line.startswith(own)]
+    if result.returncode not in (0, 1) or not lines or ": the command" in lines[0] or "=" not in lines[0]:
+        run.error = run.output.strip()[-400:] or "no output"
         return run
     run.line = lines[0]
     for item in lines[0].split(":", 1)[1].split(","):

@@ -1,9 +1,7 @@
 """Write the single-ended 4-port of the extracted core at each locked corner as build/touchstone/ls_amp_CORNER.s4p."""
 
 import argparse
-import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure.files import MeasureError  # noqa: E402
 from measure.sp import BAND, WIDE, covers  # noqa: E402
 from measure.sparams import db20, differential, lowest, mixed_mode, read_smatrix  # noqa: E402
+from tools import sweep  # noqa: E402
 
 CONFIG = "signoff/lagoon_stagger.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -98,32 +97,18 @@ def check_run(folder, corner):
         raise RunError(f"{shown(folder / 'run.sp')} does not hold {' and '.join(sorted(expected))}")
 
 
-def bench_s21_min(stdout, corner):
-    """s21_min_db as signoff printed it for the corner's own run; a voided run prints its error there instead."""
-    lines = [line for line in stdout.splitlines() if line.startswith(f"sp {corner}: ")]
-    found = re.search(r"\bs21_min_db=([-+.\deE]+)(,|$)", lines[0]) if len(lines) == 1 else None
-    if not found:
-        raise RunError(lines[0] if lines else "signoff printed no figures")
-    return float(found.group(1))
-
-
 def simulate(corner, work, target):
     (target / f"ls_amp_{corner}.s4p").unlink(missing_ok=True)
     out = work / f"touchstone_{corner}"
     if out.exists():
         shutil.rmtree(out)
-    command = ["signoff", "sim", CONFIG, "sp", "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(out.relative_to(ROOT))]
     started = datetime.now(timezone.utc)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    run = sweep.simulate(CONFIG, "sp", corner, out.relative_to(ROOT))
     out.mkdir(parents=True, exist_ok=True)
-    (out / "signoff_sim.log").write_text(result.stdout + result.stderr)
-
-    # signoff sim exits 1 when a row is missed, which still leaves a whole run
-    if result.returncode not in (0, 1):
-        tail = (result.stdout + result.stderr).strip().splitlines()
-        raise RunError(f"signoff sim exited {result.returncode}: {tail[-1] if tail else 'no output'}")
-    bench_s21 = bench_s21_min(result.stdout, corner)
+    (out / "signoff_sim.log").write_text(run.output)
+    if run.error or "s21_min_db" not in run.figures:
+        raise RunError(run.error or "signoff printed no s21_min_db")
+    bench_s21 = run.figures["s21_min_db"]
     folder = run_folder(out, corner)
     check_run(folder, corner)
 
@@ -138,14 +123,12 @@ def simulate(corner, work, target):
         " netlist: extracted core (" + " ".join(CORE) + " from build/reduced), ls_ref and the networks"
         " of cells/ls_amp.spice from their schematics",
         " corner " + describe(corner_settings()[corner]),
-        " run: " + " ".join(command) + f", {started:%Y-%m-%d %H:%M} UTC",
+        " run: " + " ".join(run.command) + f", {started:%Y-%m-%d %H:%M} UTC",
         f" points: sp_band.txt ({len(band[0])}) and sp_wide.txt ({len(wide[0])}) of {shown(folder)},"
         f" merged, {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz",
     ])
     path = write(target / f"ls_amp_{corner}.s4p", freq, s, comments)
-    missed = [line[4:].split(",")[0] for line in result.stdout.splitlines()
-              if line.startswith("row ") and ", missed" in line]
-    return path, bench_s21, missed
+    return path, bench_s21, run.missed
 
 
 def main():

@@ -104,7 +104,7 @@ Results of signoff run signoff/lagoon_stagger.toml of 2026-12-20 in a fresh clon
 Every figure above but model_gain is from transistor-level simulation with the four core cells extracted
 from their drawn layouts and ls_ref as a schematic. model_gain compares the model, fitted on those same
 netlists, with an AC run of the whole amplifier. flatness_fast_hot is a crossed corner (fast devices,
-2.8 V, 125 C) that the crossed-corner runs found 0.06 dB over its limit before the networks were retuned
+2.8 V, 125 C) that `make crossed` found 0.06 dB over its limit (extracted core) before the networks were retuned
 for it. signoff/pending, which lists each open item with its reason, is empty.
 
 ## Set-up

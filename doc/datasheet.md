@@ -2,7 +2,8 @@
 
 Lagoon-Stagger is a differential driver amplifier for 24 GHz to 40 GHz on IHP SG13G2. It takes a 100 ohm
 differential input and drives a 100 ohm differential load with about 24 dB of gain at nominal conditions
-and at least 19.1 dB at the slowest corner, from a single 2.4 V to 2.8 V supply over -40 C to 125 C. It is
+and at least 19.1 dB at the slowest corner (gain_band in the results below, extracted core), from a
+single 2.4 V to 2.8 V supply over -40 C to 125 C. It is
 delivered as transistor-level IP: a SPICE top level (cells/ls_amp.spice) with its networks and lumped
 inductors, and a drawn and extracted core of four cells. The reference and the inductors are not drawn;
 the integrator draws them beside the core.
@@ -38,7 +39,7 @@ draws them, and should check their Q and self-resonance against that assumption.
 | condition | range |
 |---|---|
 | supply vcc | 2.4 V to 2.8 V |
-| temperature | -40 C to 125 C ambient (signal-path junctions run up to 41 K higher) |
+| temperature | -40 C to 125 C ambient (signal-path junctions run up to 41 K higher, model bench, `make grids`) |
 | process | the kit's typical, worst-case (ss: res, cap and hbt wcs) and best-case (ff: bcs) corners |
 | band | 24 GHz to 40 GHz |
 
@@ -81,8 +82,9 @@ Results of signoff run signoff/lagoon_stagger.toml of 2026-12-20 in a fresh clon
 | kick_decay | func.kick_ratio_max | at most 0.1 | extracted core | 0.0065 | 0.0094 | 0.0033 | 0.0013 | met |
 <!-- results end -->
 
-The output is not matched: Sdd22 is -0.5 dB to -2.8 dB across the band (the Touchstone files below), so the gain into a real next stage
-differs from the 100 ohm figure above. Use the Touchstone files (below) to design the next stage's match.
+The output is not matched: Sdd22 is -0.5 dB to -2.8 dB across the band at the four corners (`make
+touchstone` of 2026-12-20, extracted core), so the gain into a real next stage differs from the 100 ohm
+figure above. Use the Touchstone files (below) to design the next stage's match.
 
 ## Curves
 
@@ -137,29 +139,35 @@ model/ls_model.py predicts gain, ripple, noise figure and compression from the C
 interstages, equations (1) to (5) of Section III of "Analysis and design of a high-gain 100-180-GHz
 differential power amplifier in 130 nm SiGe BiCMOS". The model bench fits each stage cell alone, from its
 extracted netlist and at the amplifier's operating point, and compares the model's gain at 32 GHz with a
-transistor AC run of the whole amplifier. The error is at most 0.24 dB at the four corners (the model_gain
-row) and at most 0.29 dB over the 90 grid points.
+transistor AC run of the whole amplifier. The error is at most 0.24 dB at the four corners (model_gain in
+the results above) and at most 0.29 dB over the 90 grid points (`make grids` of 2026-12-20). Both compare
+the model, fitted on the extracted cells, with the extracted core.
 
 The model's noise figure counts stage 1 behind the input network and stage 2 behind interstage 1, by
-Friis' formula. It reads 11.0 dB at tt, where the noise bench reads 11.9 dB. The rest is stage 3,
+Friis' formula. It reads 11.0 dB at tt, where the noise bench reads 11.9 dB (both from the signoff run of
+the results above, extracted core). The rest is stage 3,
 interstage 1's own loss, which the model leaves out, and about 0.5 dB that ngspice's VBIC noise adds (see
 the limits below). Its compression point takes only hard limits (stage 3's current to zero, the collector
-down to the CB base), so it is near the saturated output, not the 1 dB point: 13.3 dBm at ss_hot, where
-the p1db bench gives 6.1 dBm at 1 dB and about 10 dBm at 3 dB.
+down to the CB base), so it is near the saturated output, not the 1 dB point: 13.3 dBm at ss_hot (model,
+signoff run above), where the p1db bench gives 6.1 dBm at 1 dB (same run) and about 10 dBm at 3 dB (the
+plot above), both on the extracted core.
 
 ## Limits of the models
 
 - The kit's VBIC card for npn13G2 is fitted up to VCE = 2.0 V and a junction of 125 C. At the nominal
   supply the CB devices of stages 1 and 2 already sit at VCE = 2.04 V (tt, 2.6 V), at 2.8 V they reach
   2.24 V quiescent and more at full swing, and self-heating lifts the junctions up to about 41 K above
-  125 C at 125 C ambient. doc/grids.md marks every grid point outside the card's range; 60 of the 90 are.
+  125 C at 125 C ambient. These are operating points of the extracted core that the model bench reads
+  (`make grids` of 2026-12-20). doc/grids.md marks every grid point outside the card's range; 60 of the
+  90 are.
   The avalanche terms (avc1, avc2) that set the reversed CB base current are used beyond their fit there.
 - The lumped inductors are ideal with a fixed Q of 15 at 32 GHz. Their real Q, self-resonance and
   coupling are the integrator's.
 - Extraction gives capacitance only; the lead and return inductances of the core are estimates from the
   drawn geometry, each good to about a factor of two.
 - ngspice's VBIC applies rbp's thermal noise across the emitter resistor instead of the base, which adds
-  about 0.5 dB to the simulated noise figure at tt.
+  about 0.5 dB to the simulated noise figure at tt (the noise bench's deck run by hand with ngspice's
+  per-device summary, extracted core, 2026-12-20, before the network retune).
 - Mismatch is simulated with the kit's own statistical models at fixed seeds (20 samples at tt and at
   ss_hot).
 
@@ -169,8 +177,10 @@ No row is pending: signoff/pending, which CI prints, holds no open item. flatnes
 corner of fast devices at 2.8 V and 125 C, was met by a retune of three network elements recorded in
 doc/design_notes.md.
 
-The noise figure is a stretch row (8 dB) and is missed at every corner (9.9 dB to 15.5 dB). Interstage 1
+The noise figure is a stretch row (8 dB) and is missed at every corner (9.9 dB to 15.5 dB, noise bench in
+the results above, extracted core). Interstage 1
 leaves stage 2 facing 5.2 - j82 ohm (differential) against its input of 28 - j88 ohm, so the input
 network, stage 1 and interstage 1 give only 1.3 dB of available gain at stage 2's bases, and stage 2 makes
-81 % of the output noise at tt (traced before the retune of xcpad1, xcpad3 and xlf3).
+81 % of the output noise at tt (the noise bench's deck run by hand with ngspice's per-device summary,
+extracted core, before the retune of xcpad1, xcpad3 and xlf3).
 doc/design_notes.md has the breakdown.

@@ -317,6 +317,11 @@ the model's gain error at 32 GHz is 0.04 dB (tt), 0.24 dB (ss_hot), 0.07 dB (ss_
 (ff_cold) (model_gain in the signoff run of 2026-12-20, extracted core, after the network retune), and
 at most 0.29 dB over the 90 points of doc/grids.md.
 
+**gmin stepping was read as a failed run.** The first model bench refused every amplifier run, because
+ngspice's gmin stepping reports "singular matrix" on its way to an operating point. That note is no
+longer an error. The other way round, a print of a vector that does not exist is only a warning in
+ngspice, so that warning now fails the run, and a test feeds the bench such a deck.
+
 **ngspice's notes split the printed operating point.** At 10 of the 90 grid points a value was missing
 from the log, because ngspice writes its notes to stderr unbuffered, and they landed inside the printed
 lines. The two streams are kept in separate files now, and both are searched for errors.
