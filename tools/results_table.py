@@ -113,7 +113,10 @@ def main():
               "merged by layout/reduce.py), with every other block from its schematic") if drawn else "the schematics"
     text = (f"Results of {args.run}, from {source}. "
             "Where a row runs several times at a corner (ramps, mismatch samples), the worst value is shown. "
-            "cb_base runs at each corner's process at 2.8 V and -40 C, cb_base_hot at 2.8 V and 125 C.\n\n"
+            "cb_base runs at each corner's process at 2.8 V and -40 C, cb_base_hot at 2.8 V and 125 C. "
+            "Both are driven with 0 dBm available at 32 GHz from the 100 ohm differential source, "
+            "which saturates the output. More input drive overdrives stage 1, and its CB base then moves "
+            "more than 50 mV.\n\n"
             + table(limit_rows, values, drawn))
 
     if not args.readme:
